@@ -1,0 +1,55 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst    design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+==================
+BHAVI design notes
+==================
+
+Each note records a failure met while the blocks were designed, its cause
+and the fix. Figures are from schematic runs of the block's own bench at
+the corner named.
+
+1 LO buffer
+===========
+
+1.1 Duty cycle at ss_cold
+   The first chain, with PMOS devices 2.25 times the NMOS width, gave a
+   duty cycle of 52.8% at ss_cold, because the plain pfet_01v8 has little
+   overdrive at 1.62 V and -40 C. The PMOS devices were widened to 2.8
+   times the NMOS, which gives 51.4% at ss_cold and 50.2% at tt.
+
+1.2 Skew between the phases at ss_cold
+   The pass gate that stands for one inverter in the negative phase is
+   slower than that inverter at ss_cold, so the phases were 41 ps apart.
+   A cross-coupled pair between the second-stage outputs at a third of
+   their drive, and a wider NMOS in the pass gate, bring it to 19 ps at
+   ss_cold, 2 ps at tt and 4 ps at ff_hot. A second cross-coupled pair at
+   the first stage made the duty cycle worse (54.7% at tt) and was
+   removed. The 19 ps at ss_cold is still above the 10 ps budget of the
+   plan.
+
+2 Dither DAC
+============
+
+2.1 Unit resistor area
+   A unit of 1,300 um2 needs a res_high_po width that the kit does not
+   offer, and parallel segments add enough poly capacitance that the
+   ss_cold settling reached 45.7 ns. Single units of 5.73 um by 89.2 um
+   (513 um2) reach 0.096% mismatch with the kit's own coefficient and
+   were kept.
+
+2.2 Settling margin at ss_cold
+   The first sizing settled in 44.6 ns at ss_cold into the comparator's
+   network. Larger bit buffers (driver delay 0.59 ns to 0.37 ns) and a
+   narrower output resistor bring it to 42.3 ns with the real comparator.
+
+2.3 Final value of a settling step
+   Taking the final value from the end of each clock period read the
+   settling time about 0.45 ns short. The final values now come from a DC
+   sweep of the same loaded network.
+
+2.4 Settling at the fast-process, high-resistor crossing
+   With ff devices and resistors and capacitors high, the worst step
+   settles in 45.24 ns against 45 ns, mostly in the comparator's input
+   network. This is not fixed yet.

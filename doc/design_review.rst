@@ -1,0 +1,147 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    findings of the plan reviews and their cover
+.. ---------------------------------------------------------------------------
+
+=========================
+BHAVI design review table
+=========================
+
+1 First review
+==============
+
+The plan was read by three independent readers, each looking for one kind
+of failure, before any circuit was drawn. The table below lists each
+finding with its failing case, its severity, the fix that was taken into
+the plan, and the run or pending item that covers it. Severity is high
+where the finding would have falsified the main figure, medium where it
+would have broken a budget, and low where it touches a stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - LO + RF1 (870.0 MHz) and 3 LO - RF2 (865.5 MHz) fold onto the
+       3.0 MHz and 1.5 MHz IM3 lines at exactly 17 MS/s, with about
+       1.3 mV at the comparator against 0.2 to 0.4 mV of IM3.
+     - high
+     - A 10 pF differential MIM capacitor at the quad's baseband side and
+       an RC low-pass at every comparator input (pole near 33 MHz). In use
+       the sample clock is never locked to the LO.
+     - twotone prints alias_dbc and sampled_im3_delta_db at every corner.
+       The model's record at 17 MHz less 1 ppm comes with the model
+       (pending ``model``).
+   * - 2
+     - Kickback of 2 to 4 fC lands behind the DAC's kilohms on the dither
+       pair and behind the TIA's low impedance on the IF pair, so the
+       threshold moves away from minus the dither by an odd amount.
+     - high
+     - Every comparator input sees the same source resistance, the DAC's
+       own output resistance included, and the same capacitance.
+     - comparator_threshold finds the clocked threshold at 16 codes with
+       the IF side driven from the TIA's output impedance.
+   * - 3
+     - The bit drivers' on-resistance adds to each 2R leg. At 1% of 2R the
+       major-carry DNL is 0.83 LSB and moves the IM3 reading by 2.3 to
+       4.9 dB.
+     - high
+     - Each 2R leg, the terminating one included, is drawn as 2R less its
+       driver's typical on-resistance, with the drivers sized for a small
+       and matched on-resistance.
+     - dac_static prints the major-carry DNL from all 256 levels at every
+       corner.
+   * - 4
+     - res_high_po at 0.75% unit mismatch gives about 0.6 LSB of
+       major-carry DNL, and all 15 model records must hold.
+     - high
+     - Unit mismatch at most 0.1% (large units), dither full scale above
+       the two-tone peak.
+     - The model's mismatch samples come with the model (pending
+       ``model``).
+   * - 5
+     - The sampled IF repeats every 34 samples, so the 8-bit staircase
+       lands on the IM3 bins and reads the 3.0 MHz product 2.6 dB low.
+     - medium
+     - The model's record runs at 17 MHz less 1 ppm, so the sampling
+       phase slides across the IF period.
+     - Pending ``model``, which prints the error at three comparator
+       noise levels.
+   * - 6
+     - At 0.6 mW the ladder settles in about 51 ns, so the dither is off
+       its code at the decision.
+     - medium
+     - 1.2 mW for the DAC with units near 5 kohm. The DAC settles in the
+       48.8 ns low phase of the sample clock.
+     - dac_settling at ss_cold, and sampler_errors in twotone, which
+       checks every dither level against the LFSR's code.
+   * - 7
+     - The model's 15 records and the benches add to about 127 min on
+       one thread.
+     - medium
+     - Short model runs and the benches spread over the cores by signoff.
+     - The CI log's signoff time, recorded in the README.
+   * - 8
+     - The op-amp's noise gain of about 9.8 makes a first stage sized for
+       bandwidth alone give a DSB noise figure near 14.7 dB.
+     - low
+     - TIA input pair sized for at least 8 mS per device.
+     - noise prints nf_dsb_db and the op-amp's share in each LO phase.
+   * - 9
+     - The output common mode at vdd/3 leaves about 0.45 V per side, so
+       P1dB is near -10 dBm against the -8 dBm stretch row.
+     - low
+     - None in this architecture. A vdd/2 output common mode over input
+       current sinks is kept as a later mode.
+     - compression prints p1db_dbm at every corner.
+
+2 Second review
+===============
+
+A second reading of the plan found four further cases. Each was run on the
+shortest bench that shows it, and the table below gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - After a 1 ms supply ramp at ss_cold the TIA's PMOS input pair is off
+       below about 1.04 V, the outputs rise to vdd and the inputs follow
+       through Rf, so the amplifier can stay latched at the rails.
+     - high
+     - PENDING
+     - PENDING
+   * - 2
+     - A common-mode or threshold difference between the comparator's two
+       pairs moves the decision level by an odd function of the signal,
+       enough to create 2.7 mV of false IM3.
+     - high
+     - Both input networks divide IF and dither equally, about 4:1, so
+       both pairs stay linear.
+     - PENDING
+   * - 3
+     - The host's estimate reads planned bins, which hold the lines only at
+       the exact 1 ppm clock offset of the bench.
+     - high
+     - The host estimates both tone frequencies and phases from the record
+       and evaluates the products at the derived frequencies.
+     - Not built yet. The model and the host estimate are pending
+       (``model``), and model_im3 will be run with off-bin clock and RF
+       offsets.
+   * - 4
+     - With gain at 18.5 dB and the supply at 1.62 V, the two-tone peak at
+       -20 dBm exceeds a dither full scale of 0.8 V.
+     - high
+     - Dither full scale sized for 18.5 dB gain at 1.62 V with the
+       comparator offset, 1.05 V differential at 1.8 V.
+     - PENDING
