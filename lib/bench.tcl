@@ -52,6 +52,20 @@ proc bench::run_ngspice {name deck} {
     return $seconds
 }
 
+# Values that ngspice printed as "name = number" in a log, as a dict; the
+# last print of a name wins
+proc bench::printed_values {path} {
+    set handle [open $path r]
+    set log [read $handle]
+    close $handle
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set values [dict create]
+    foreach {line name value} [regexp -all -inline -line "^\\s*(\\w+)\\s*=\\s*($number)\\s*\$" $log] {
+        dict set values $name $value
+    }
+    return $values
+}
+
 # Mean of a list
 proc bench::mean {values} {
     set total 0.0
