@@ -175,6 +175,25 @@ proc measure::iip3_dbm {input_dbm tone_low tone_high product_low product_high} {
     return [expr {min($low, $high)}]
 }
 
+# Input level where the gain has fallen 1 dB below its value at the lowest
+# level, by linear interpolation between the levels around it
+proc measure::p1db_dbm {input_dbm gain_db} {
+    if {[llength $input_dbm] < 2 || [llength $input_dbm] != [llength $gain_db]} {
+        error "measure: compression needs two or more levels in equal lists"
+    }
+    set target [expr {[lindex $gain_db 0] - 1.0}]
+    for {set i 1} {$i < [llength $gain_db]} {incr i} {
+        set g1 [lindex $gain_db $i]
+        if {$g1 <= $target} {
+            set g0 [lindex $gain_db [expr {$i - 1}]]
+            set p0 [lindex $input_dbm [expr {$i - 1}]]
+            set p1 [lindex $input_dbm $i]
+            return [expr {$p0 + ($g0 - $target) / ($g0 - $g1) * ($p1 - $p0)}]
+        }
+    }
+    error "measure: gain fell less than 1 dB up to [lindex $input_dbm end] dBm"
+}
+
 # ---------------------------------------------------------------------------
 # Static linearity
 # ---------------------------------------------------------------------------

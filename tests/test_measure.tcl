@@ -54,6 +54,11 @@ check "iip3 worse lower product"   [near [measure::iip3_dbm -25 1.0 1.0 0.01 0.0
 check "iip3 worse upper product"   [near [measure::iip3_dbm -25 1.0 1.0 0.001 0.01] -5.0 1e-9]
 check "iip3 neighbouring tone"     [near [measure::iip3_dbm -25 2.0 1.0 0.01 0.01] -5.0 1e-9]
 
+set levels_dbm {-20 -15 -10 -5}
+check "p1db between levels"        [near [measure::p1db_dbm $levels_dbm {16.0 15.8 15.2 14.0}] -9.16667 1e-4]
+check "p1db at a level"            [near [measure::p1db_dbm $levels_dbm {16.0 15.0 14.0 13.0}] -15.0 1e-9]
+check "p1db not reached fails"     [fails_with {measure::p1db_dbm $levels_dbm {16.0 15.9 15.8 15.7}} "*less than 1 dB*"]
+
 # ---------------------------------------------------------------------------
 # Records and crossings
 # ---------------------------------------------------------------------------
