@@ -234,11 +234,16 @@ if {[catch {
     # decisions at each rising clock edge
     set rises [measure::crossings $data clock $half rise]
     set predicted [measure::lfsr_codes $seed [llength $rises] $lfsr_steps]
+    set window_samples [expr {round($window_s * $sample_hz)}]
     set decisions {}
     set code_errors 0
     set sampled {}
     set index 0
     foreach rise $rises {
+        set if_v [measure::value_at $data tap_if $rise]
+        if {$rise >= $settle_s && [llength $sampled] < $window_samples} {
+            lappend sampled $if_v
+        }
         set read_at [expr {$rise + $clock_high_s + 2e-9}]
         if {$read_at >= $stop_s} {
             break
@@ -250,21 +255,20 @@ if {[catch {
         if {$code != [lindex $predicted $index]} {
             incr code_errors
         }
-        set if_v [measure::value_at $data tap_if $rise]
         lappend decisions [dict create \
             if_v     $if_v \
             dither_v [measure::value_at $data tap_dither $rise] \
             code     [lindex $predicted $index] \
             bit      [expr {[measure::value_at $data decided $read_at] > $half}]]
-        if {$rise >= $settle_s && [llength $sampled] < round($window_s * $sample_hz)} {
-            lappend sampled $if_v
-        }
         incr index
     }
     set verdict [measure::sampler_errors $decisions [expr {$guard_v * $attenuation}]]
     set sampler_errors [expr {[dict get $verdict total] + $code_errors}]
 
     # 34-point DFT at the clock edges against the continuous DFT
+    if {[llength $sampled] != $window_samples} {
+        error "[llength $sampled] clock edges in the window, not $window_samples"
+    }
     set sample_bins [list [expr {round(1.5e6 * $window_s)}] [expr {round(3.0e6 * $window_s)}]]
     set worst_delta 0.0
     foreach bin $sample_bins {
