@@ -97,7 +97,7 @@ let output_noise_phase2_nv = 1e9*onoise_spectrum
 print nf_phase2_db opamp_share_phase2 output_noise_phase2_nv
 
 * worse phase
-let nf_dsb_db = noise1.nf_phase1_db > nf_phase2_db ? noise1.nf_phase1_db : nf_phase2_db
+let nf_dsb_db = noise1.nf_phase1_db gt nf_phase2_db ? noise1.nf_phase1_db : nf_phase2_db
 print nf_dsb_db
 .endc
 

@@ -70,7 +70,7 @@ let error_p = abs(v(ifp) - final_p)
 let error_n = abs(v(ifn) - final_n)
 meas tran last_p when error_p=0.01 cross=last
 meas tran last_n when error_n=0.01 cross=last
-let settle_us = 1e6*(last_p > last_n ? last_p : last_n)
+let settle_us = 1e6*(last_p gt last_n ? last_p : last_n)
 let startup_cm_v = (final_p + final_n)/2
 print startup_cm_v
 * outputs that end away from vdd/3 have latched, not settled
@@ -91,7 +91,7 @@ let error_p = abs(v(ifp) - final_p)
 let error_n = abs(v(ifn) - final_n)
 meas tran last_p when error_p=0.01 cross=last
 meas tran last_n when error_n=0.01 cross=last
-let settle_slow_ramp_us = 1e6*((last_p > last_n ? last_p : last_n) - 1m)
+let settle_slow_ramp_us = 1e6*((last_p gt last_n ? last_p : last_n) - 1m)
 * already settled when the ramp ends
 if settle_slow_ramp_us < 0
   let settle_slow_ramp_us = 0
@@ -115,7 +115,7 @@ let error_p = abs(v(ifp) - final_p)
 let error_n = abs(v(ifn) - final_n)
 meas tran last_p when error_p=0.01 cross=last
 meas tran last_n when error_n=0.01 cross=last
-let latch_recovery_us = 1e6*(last_p > last_n ? last_p : last_n)
+let latch_recovery_us = 1e6*(last_p gt last_n ? last_p : last_n)
 let latch_final_cm_v = (final_p + final_n)/2
 print latch_final_cm_v
 if abs(latch_final_cm_v - $full_supply/3) < 0.05

@@ -34,11 +34,12 @@ XMP3_P lop p2 vdd vdd sky130_fd_pr__pfet_01v8 w=112.5 l=0.15 nf=18
 * ---------------------------------------------------------------------------
 * Negative phase, pass gate and two inversions
 * ---------------------------------------------------------------------------
-* Always-on pass gate stands for the first inverter of the other phase
+* Always-on pass gate stands for the first inverter of the other phase;
+* its wide PMOS speeds the rising edge, which lags at ss_cold
 XMTG_N n1 vdd in_b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMTG_P n1 vss in_b vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 nf=2
-+ ad=1.6312 as=3.2625 pd=11.83 ps=23.66
+XMTG_P n1 vss in_b vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4
++ ad=4.35 as=6.525 pd=31.16 ps=46.74
 XMN2_N n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4
 + ad=1.74 as=2.61 pd=13.16 ps=19.74
 XMN2_P n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=33.75 l=0.15 nf=6

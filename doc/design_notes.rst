@@ -22,12 +22,17 @@ the corner named.
 1.2 Skew between the phases at ss_cold
    The pass gate that stands for one inverter in the negative phase is
    slower than that inverter at ss_cold, so the phases were 41 ps apart.
-   A cross-coupled pair between the second-stage outputs at a third of
-   their drive, and a wider NMOS in the pass gate, bring it to 19 ps at
-   ss_cold, 2 ps at tt and 4 ps at ff_hot. A second cross-coupled pair at
-   the first stage made the duty cycle worse (54.7% at tt) and was
-   removed. The 19 ps at ss_cold is still above the 10 ps budget of the
-   plan.
+   Three attempts were made. A cross-coupled pair between the
+   second-stage outputs at a third of their drive and a wider NMOS in the
+   pass gate brought it to 19 ps (a second pair at the first stage made
+   the duty cycle worse, 54.7% at tt, and was removed). Widening the pass
+   gate's PMOS to 30 um brought it to 10.6 ps at ss_cold, 3.7 ps at tt
+   and 8.0 ps at ff_hot. A cross-coupled pair at the outputs, a quarter of
+   the final drivers, left ss_cold at 11.1 ps and raised the power at tt
+   to 2.19 mW, so it was removed. The remaining skew comes from the lon
+   rising edge, which ends in a PMOS pull-up, against the lop falling
+   edge, which ends in an NMOS pull-down, and their ratio moves with the
+   process corner. The row lo_skew stays open at 10.6 ps.
 
 2 Dither DAC
 ============

@@ -119,16 +119,26 @@ shortest bench that shows it, and the table below gives the result.
        below about 1.04 V, the outputs rise to vdd and the inputs follow
        through Rf, so the amplifier can stay latched at the rails.
      - high
-     - PENDING
-     - PENDING
+     - A start-up pull-down compares the TIA's input common mode with a
+       5/12 vdd tap of the reference divider and sinks about 1 mA from each
+       output until the inputs fall below it. A dead band keeps it off in
+       normal operation. Without it the outputs stayed latched at 1.56 V to
+       1.90 V in the startup bench.
+     - startup prints settle_slow_ramp_us (1 ms ramp with inputs and
+       outputs starting at vdd) and latch_recovery_us (supply up, nodes
+       forced to vdd), held by the rows tia_startup_slow_ramp and
+       tia_latch_recovery.
    * - 2
      - A common-mode or threshold difference between the comparator's two
        pairs moves the decision level by an odd function of the signal,
        enough to create 2.7 mV of false IM3.
      - high
      - Both input networks divide IF and dither equally, about 4:1, so
-       both pairs stay linear.
-     - PENDING
+       both pairs stay linear. Each pair has its own tail.
+     - comparator_threshold finds the clocked threshold at 16 codes with
+       the TIA's common mode 5 mV above and below the DAC's, and the row
+       comparator_dynamic_inl holds it within 0.25 LSB with five mismatch
+       samples.
    * - 3
      - The host's estimate reads planned bins, which hold the lines only at
        the exact 1 ppm clock offset of the bench.
@@ -143,5 +153,8 @@ shortest bench that shows it, and the table below gives the result.
        -20 dBm exceeds a dither full scale of 0.8 V.
      - high
      - Dither full scale sized for 18.5 dB gain at 1.62 V with the
-       comparator offset, 1.05 V differential at 1.8 V.
-     - PENDING
+       comparator offset, 1.05 V differential at 1.8 V and 0.944 V at
+       1.62 V. The recomputed one-bit budget and the resistor and supply
+       crossing in model_im3 come with the model (pending ``model_im3``).
+     - dac_static prints full_scale_v, held by the row dither_full_scale
+       at 0.90 V or more at every corner.
