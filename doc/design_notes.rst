@@ -58,3 +58,30 @@ the corner named.
    With ff devices and resistors and capacitors high, the worst step
    settles in 45.24 ns against 45 ns, mostly in the comparator's input
    network. This is not fixed yet.
+
+3 Whole circuit
+===============
+
+3.1 First decision after reset
+   The first whole-circuit run took its first decision 3 ns after the
+   reset had loaded the first dither code, so the DAC had not settled and
+   the line fit of the dither levels failed for 33 of 36 decisions. The
+   sample clock now starts after a whole low phase, as every later code
+   has.
+
+3.2 Sampled IM3 over 33 points
+   The 34-point DFT at the clock edges dropped the last edge of the
+   window, because that decision is read after the end of the run. The
+   33-point record was not coherent and the sampled IM3 read 41 dB high.
+   The edges of the window are now collected before the decision read,
+   and a count other than 34 is an error.
+
+3.3 Time step of the two-tone run
+   With the largest step at 40 ps the IIP3 at tt read 7.14 dBm, against
+   7.44 dBm at 20 ps and 7.49 dBm at 10 ps. The run keeps 20 ps, which
+   takes 17.5 min on one thread against 24.3 min at 10 ps.
+
+3.4 Redirection in ngspice expressions
+   The start-up and noise decks compared two measures with ``>`` inside
+   ``let``, which ngspice takes as output redirection, so each run wrote a
+   stray file and the comparison was lost. Both decks use ``gt`` now.
