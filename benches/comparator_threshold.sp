@@ -19,6 +19,8 @@
 .param search_cap  = 1n
 .csparam period      = {period}
 .csparam clock_delay = {clock_delay}
+.csparam window_flat = {window_flat}
+.csparam window_edge = {window_edge}
 
 * ---------------------------------------------------------------------------
 * Supplies and clock
@@ -92,7 +94,9 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 * The first code searches 80 mV either side of minus the dither, wide
 * enough for an untrimmed offset. Each later one starts from a guess taken
-* from the codes before it and searches 8 mV either side.
+* from the codes before it and searches 8 mV either side. A search that
+* ends at the edge of its range is repeated from there with the first
+* code's step, at most twice, since its end point is not a threshold.
 let levels    = 16
 let spacing   = 17
 let lsb       = 2.1/255
@@ -101,6 +105,7 @@ let threshold = vector(2*levels)
 let residual  = vector(2*levels)
 let level     = vector(1)
 let middle    = vector(1)
+let moved     = vector(1)
 let clipped   = 0
 echo "code dither_v threshold_v case" > threshold_table.txt
 let case = 0
@@ -136,7 +141,6 @@ while case < 2
         let search_start = 2*residual[index - 1] - residual[index - 2]
       end
     end
-    let stop_time = clock_delay + search_count*period
     * open-circuit level
     let dac_code = index*spacing
     alter vcode dc = $&dac_code
@@ -150,21 +154,40 @@ while case < 2
     alter rlinkn r = 1m
     alter vlevel dc = $&level
     alter vdaccm dc = $&middle
-    alter vstep dc = $&search_step
-    alter vguess dc = $&search_start
-    * search
-    tran 100p $&stop_time
-    let last  = length(time) - 1
-    let moved = v(correction)[last]
-    if abs(moved) > 1.9*search_step
-      let clipped = clipped + 1
+    * search, repeated from its end point while it leaves its range
+    let attempt   = 0
+    let searching = 1
+    while searching > 0
+      let stop_time = clock_delay + search_count*period
+      alter vstep dc = $&search_step
+      alter vguess dc = $&search_start
+      tran 100p $&stop_time
+      let last  = length(time) - 1
+      let moved[0] = v(correction)[last]
+      destroy
+      * Judge the range from the steps taken, since the window weighting
+      * keeps even a one-way search under 1.9 steps.
+      let weight    = exp(-0.693147181*(window_edge + window_flat/2)/period)
+      let last_move = search_step*weight*2^(1 - search_count)
+      let reach     = search_step*weight*2 - last_move
+      let searching = 0
+      if abs(moved) > reach - last_move
+        if attempt < 2
+          let search_start = search_start + moved
+          let search_step  = 40e-3
+          let search_count = 12
+          let searching    = 1
+        else
+          let clipped = clipped + 1
+        end
+      end
+      let attempt = attempt + 1
     end
     let residual[point]  = search_start + moved
     let found            = search_start + moved - level
     let dither[point]    = level
     let threshold[point] = found
     echo "$&dac_code $&level $&found $case_name" >> threshold_table.txt
-    destroy
     let index = index + 1
   end
   let case = case + 1

@@ -85,3 +85,42 @@ the corner named.
    The start-up and noise decks compared two measures with ``>`` inside
    ``let``, which ngspice takes as output redirection, so each run wrote a
    stray file and the comparison was lost. Both decks use ``gt`` now.
+
+4 Comparator
+============
+
+4.1 Decisions at small inputs
+   With 100 ps steps and the default tolerance, decisions came out wrong
+   even at 12 mV on the gates. The threshold bench runs at reltol 1e-5,
+   checked against 5 ps runs, and the speed bench at a 10 ps step.
+
+4.2 Memory of the previous decision
+   With one inverter between the StrongARM and a NAND latch, the held bit
+   loaded the two latch nodes unequally and the threshold depended on the
+   previous decision by 3.6 mV at ff_hot. Two inverters per side and a NOR
+   latch bring it under 0.01 mV.
+
+4.3 Shared tail
+   One tail for both pairs turned a common-mode difference between IF and
+   dither into a gain shift of 0.31 LSB at tt. Each pair has its own tail,
+   which gives 0.11 LSB.
+
+4.4 Threshold search out of range
+   The threshold bench's range check could never fire, because a search
+   moves at most 1.88 steps and the check asked for 1.9. A threshold beyond
+   the search range was recorded at the range's end. The check now follows
+   the reach of the search, and an out-of-range search is repeated from its
+   end point with the wide step, at most twice, before the run is voided.
+
+4.5 Threshold linearity with mismatch
+   With five fixed-seed mismatch samples at tt, the dynamic INL is 0.12 to
+   1.21 LSB against 0.25 LSB, with offsets of -124 mV to +101 mV referred to
+   the IF. Offsets injected one device at a time showed the cause. A latch
+   PMOS offset of 30 mV appears as 286 mV at the IF and bows the threshold,
+   because the pairs run at a large overdrive and their gain before the
+   latch falls at the dither extremes. The low-Vt PMOS of the pairs has a
+   mismatch constant of 10.9 mV um, against 5.9 mV um for the regular PMOS.
+   A second sizing with regular PMOS pairs of 8 um by 0.5 um and latch
+   devices of 4 um cut the offsets to about 25 mV, but left steps of 2 to
+   5 mV in the threshold and a dependence on the previous decision, so it
+   was not taken. The row comparator_dynamic_inl stays open.
