@@ -121,6 +121,7 @@ the corner named.
    latch falls at the dither extremes. The low-Vt PMOS of the pairs has a
    mismatch constant of 10.9 mV um, against 5.9 mV um for the regular PMOS.
    A second sizing with regular PMOS pairs of 8 um by 0.5 um and latch
-   devices of 4 um cut the offsets to about 25 mV, but left steps of 2 to
-   5 mV in the threshold and a dependence on the previous decision, so it
-   was not taken. The row comparator_dynamic_inl stays open.
+   devices of 4 um cut the offsets to about 25 mV in two partial runs, but
+   left steps of 2 to 5 mV in the threshold and a slope difference between
+   the two common-mode cases that is not explained yet, so it was not
+   taken. The row comparator_dynamic_inl stays open.
