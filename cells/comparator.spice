@@ -9,14 +9,25 @@
 * ---------------------------------------------------------------------------
 * Each input divides 4:1 to vss through a 2.02 kohm, 2.35 pF tap, pole
 * 33.7 MHz at tt. The dither series resistor is 3.0 kohm short of the IF
-* one, so that the DAC's own output resistance completes it.
+* one, so that the DAC's own output resistance completes it. A 0.3 pF
+* middle node on each input adds a pole near 200 MHz, which holds the
+* 870 MHz commutation product under -80 dBc at ff_hot.
 
-* IF series 8.0 kohm, 1.41 um for matching
-XRSIP  inp              tap_inp          vss          sky130_fd_pr__res_high_po  w=1.41  l=33.53
-XRSIN  inn              tap_inn          vss          sky130_fd_pr__res_high_po  w=1.41  l=33.53
-* dither series 5.0 kohm
-XRSDP  dp               tap_dp           vss          sky130_fd_pr__res_high_po  w=1.41  l=20.5
-XRSDN  dn               tap_dn           vss          sky130_fd_pr__res_high_po  w=1.41  l=20.5
+* IF series 8.0 kohm in two halves, 1.41 um for matching
+XRSIP1 inp              middle_inp       vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
+XRSIP2 middle_inp       tap_inp          vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
+XRSIN1 inn              middle_inn       vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
+XRSIN2 middle_inn       tap_inn          vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
+* dither series 5.0 kohm, the DAC's 3.0 kohm ahead of the first kohm
+XRSDP1 dp               middle_dp        vss          sky130_fd_pr__res_high_po  w=1.41  l=3.12
+XRSDP2 middle_dp        tap_dp           vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
+XRSDN1 dn               middle_dn        vss          sky130_fd_pr__res_high_po  w=1.41  l=3.12
+XRSDN2 middle_dn        tap_dn           vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
+* middle 0.3 pF, second pole near 200 MHz against the 870 MHz product
+XCMIP  middle_inp       vss              sky130_fd_pr__cap_mim_m3_1  w=12    l=12
+XCMIN  middle_inn       vss              sky130_fd_pr__cap_mim_m3_1  w=12    l=12
+XCMDP  middle_dp        vss              sky130_fd_pr__cap_mim_m3_1  w=12    l=12
+XCMDN  middle_dn        vss              sky130_fd_pr__cap_mim_m3_1  w=12    l=12
 * shunt 2.7 kohm, sets 4:1
 XRTIP  tap_inp          vss              vss          sky130_fd_pr__res_high_po  w=1.41  l=10.52
 XRTIN  tap_inn          vss              vss          sky130_fd_pr__res_high_po  w=1.41  l=10.52

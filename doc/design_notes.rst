@@ -125,3 +125,12 @@ the corner named.
    left steps of 2 to 5 mV in the threshold and a slope difference between
    the two common-mode cases that is not explained yet, so it was not
    taken. The row comparator_dynamic_inl stays open.
+
+4.6 Folding product at ff_hot
+   With one RC pole at each comparator input, the 870.0 MHz product at the
+   IF input was -78.0 dBc at ff_hot, where the pole moves to 43 MHz, and
+   the sampled IM3 read 1.47 dB high. Each series resistor is now split
+   with 0.3 pF at its middle, equal on all four inputs. At ff_hot the
+   product falls to -86.7 dBc and the sampled IM3 agrees within 0.16 dB.
+   The dither settles in 44.6 ns at ss_cold, against 42.3 ns before and
+   45 ns allowed.

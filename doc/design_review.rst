@@ -31,13 +31,14 @@ would have broken a budget, and low where it touches a stretch row.
        1.3 mV at the comparator against 0.2 to 0.4 mV of IM3.
      - high
      - A 10 pF differential MIM capacitor at the quad's baseband side and
-       an RC low-pass at every comparator input (pole near 33 MHz). In use
+       an RC low-pass at every comparator input (poles near 33 MHz and
+       200 MHz). In use
        the sample clock is never locked to the LO.
      - twotone prints alias_dbc and sampled_im3_delta_db at every corner,
-       held by the rows alias_suppression and sampled_im3_agreement. Both
-       are still open at ff_hot, and the second at tt as well, and stand
-       in the pending list. The model's record at 17 MHz less 1 ppm comes
-       with the model (pending ``model``).
+       held by the rows alias_suppression and sampled_im3_agreement. A
+       second pole at each comparator input was needed to meet both at
+       ff_hot. The model's record at 17 MHz less 1 ppm comes with the
+       model (pending ``model``).
    * - 2
      - Kickback of 2 to 4 fC lands behind the DAC's kilohms on the dither
        pair and behind the TIA's low impedance on the IF pair, so the
