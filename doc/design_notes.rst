@@ -124,7 +124,11 @@ the corner named.
    devices of 4 um cut the offsets to about 25 mV in two partial runs, but
    left steps of 2 to 5 mV in the threshold and a slope difference between
    the two common-mode cases that is not explained yet, so it was not
-   taken. The row comparator_dynamic_inl stays open.
+   taken. After the middle capacitors of note 4.6 were added, the mismatch draws
+   changed with the instance list. In the CI run two samples give 0.40 and
+   0.80 LSB and the other three have offsets of 235 to 415 mV at the IF,
+   beyond the threshold search, so the offset itself is out of the
+   dither's margin. The row comparator_dynamic_inl stays open.
 
 4.6 Folding product at ff_hot
    With one RC pole at each comparator input, the 870.0 MHz product at the

@@ -31,7 +31,61 @@ supply (vdd, 1.62 V to 1.98 V) and ground (vss).
 
 ## 2 Results
 
-RESULTS
+Every figure below comes from one run of `.ci/run` on a clean clone of
+commit 944cb32, in which `signoff run signoff/bhavi.toml` simulated the
+schematic at the three corners tt, ss_cold and ff_hot. No block is drawn
+yet, so no figure comes from an extracted layout, and the channel model
+does not exist yet. The run's verdict is `SIGNOFF OPEN`: every failing
+item stands on the pending list. The whole-circuit rows come from the
+twotone bench, which runs the whole circuit twice side by side with the
+controller acting through d_cosim.
+
+The following table lists the rows of the specification and the project's
+own rows, each with its worst figure over the corners.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| conversion gain (dB) | 14 to 20 | 18.77 | 18.40 | 18.50 | met |
+| IIP3 at -25 dBm per tone (dBm) | at least 2 | 7.50 | 3.35 | 7.16 | met |
+| IIP3 loss from the clocked sampler (dB) | at most 0.5 | 0.00 | 0.00 | 0.00 | met |
+| supply power (mW) | at most 15 at tt | 7.50 | | | met |
+| sampler errors, 50 decisions | 0 | 0 | 0 | 0 | met |
+| TIA differential phase margin (deg) | at least 55 | 77.5 | 82.4 | 73.7 | met |
+| TIA common-mode phase margin (deg) | at least 50 | 61.4 | 64.1 | 63.0 | met |
+| TIA start-up after a 1 us ramp (us) | at most 5 | 1.70 | 3.03 | 1.88 | met |
+| TIA start-up after a 1 ms ramp from vdd (us) | at most 5 | 0 | 0 | 0 | met |
+| TIA recovery from outputs at vdd (us) | at most 5 | 2.15 | 3.76 | 1.63 | met |
+| dither full scale, differential (V) | at least 0.90 | 1.050 | 0.944 | 1.156 | met |
+| dither settling to 1/4 LSB (ns) | at most 45 | 36.1 | 44.6 | 28.3 | met |
+| 870 MHz product at the comparator (dBc) | at most -80 | -93.9 | -101.8 | -86.7 | met |
+| sampled against continuous IM3 (dB) | -0.5 to 0.5 | 0.44 | -0.12 | 0.16 | met |
+| comparator decision at 1 mV (ns) | at most 5 | 0.91 | 2.38 | 0.64 | met |
+| LO duty cycle (%) | 48 to 52 | 49.4 | 50.9 | 49.1 | met |
+| LO rise, 10 to 90% (ps) | at most 120 | 37.3 | 42.7 | 35.4 | met |
+| LO fall, 90 to 10% (ps) | at most 120 | 31.1 | 36.3 | 31.7 | met |
+| LO skew between phases (ps) | at most 10 | 3.7 | 10.6 | 8.0 | open |
+| comparator threshold INL, five mismatch samples at tt (LSB) | at most 0.25 | 0.40 and 0.80 in two samples, three searches out of range | | | open |
+| DSB noise figure, stretch (dB) | at most 12 | 11.82 | 12.35 | 11.44 | missed |
+| input P1dB, stretch (dBm) | at least -8 | -10.2 | -13.6 | -8.5 | missed |
+| model IM3 and gain agreement | 2 dB, 0.5 dB | | | | not built |
+| controller bench, reset test and flow | | | | | not built |
+
+The noise figure is an estimate from .noise with the quad held in each LO
+phase, because ngspice has no periodic noise analysis. The P1dB stretch
+row is out of reach with the output common mode at vdd/3, as the design
+review found. The open rows and every part not built yet are listed with
+their reasons in `signoff/pending`, which `.ci/run` prints.
+
+One twotone run (two circuits, 3 us each, largest step 20 ps) took 949 s
+of ngspice time on one thread at tt in the same CI run, against a target
+of 12 min. The whole `.ci/run` took 16 min on 8 cores.
+
+The plots below were made by `doc/plots.py` from the twotone run at tt of
+the same CI run.
+
+![IF spectrum](doc/twotone_spectrum.png)
+
+![Sampler inputs and decisions](doc/twotone_sampler.png)
 
 ## 3 Tools
 
