@@ -77,8 +77,8 @@ review found. The open rows and every part not built yet are listed with
 their reasons in `signoff/pending`, which `.ci/run` prints.
 
 One twotone run (two circuits, 3 us each, largest step 20 ps) took 949 s
-of ngspice time on one thread at tt in the same CI run, against a target
-of 12 min. The whole `.ci/run` took 16 min on 8 cores.
+of wall-clock time in its single-threaded ngspice process at tt in the
+same CI run, against a target of 12 min, which it misses. The whole `.ci/run` took 16 min on 8 cores.
 
 The plots below were made by `doc/plots.py` from the twotone run at tt of
 the same CI run.
