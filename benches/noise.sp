@@ -4,6 +4,7 @@
 
 .include ../cells/quad.spice
 .include ../cells/tia.spice
+.include ../cells/comparator.spice
 
 * KLU gives wrong .noise results; keep the sparse solver.
 .option sparse
@@ -38,21 +39,21 @@ XTIA    bbp  bbn  ifp  ifn  vdd  0                 tia
 * ---------------------------------------------------------------------------
 * Sampler load
 * ---------------------------------------------------------------------------
-* Stand-in for the comparator's input network, 8 kohm then 2.7 kohm
-* and 3 pF to vss, so the noise split names bench parts only.
-RLP     ifp       tap_p     8k
-RLN     ifn       tap_n     8k
-RTP     tap_p     0         2.7k
-RTN     tap_n     0         2.7k
-CTP     tap_p     0         3p
-CTN     tap_n     0         3p
+* clock held low, tails off
+VCLK    clk       0         0
+* dither inputs at vdd/3 through the DAC's 3 kohm
+VDITHER dither    0         {vdd/3}
+RDP     dither    dp        3k
+RDN     dither    dn        3k
+XSAMPLER ifp ifn dp dn clk bit vdd 0           comparator
 
 * ---------------------------------------------------------------------------
 * Noise figure
 * ---------------------------------------------------------------------------
 * This is an estimate from .noise with the quad held in each LO phase:
 * F = N_total / ((8/pi^2) N_source), N_source from the two 25 ohm legs.
-* The op-amp share is everything in the TIA except Rin and Rf.
+* The op-amp share is everything in the TIA except Rin and Rf; the
+* sampler's IF network is counted apart.
 
 .control
 set num_threads=1
@@ -68,7 +69,8 @@ let source = onoise_rsp^2 + onoise_rsn^2
 let rin = onoise_r.xtia.xrin1.rsky130_fd_pr__res_generic_po^2 + onoise_r.xtia.xrin2.rsky130_fd_pr__res_generic_po^2
 let rf = onoise_r.xtia.xrf1.rbody^2 + onoise_r.xtia.xrf1.rhead^2 + onoise_r.xtia.xrf2.rbody^2 + onoise_r.xtia.xrf2.rhead^2
 let quad = onoise.m.xquad.xmp1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xquad.xmp2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xquad.xmn1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xquad.xmn2.msky130_fd_pr__nfet_01v8_lvt^2
-let load = onoise_rlp^2 + onoise_rln^2 + onoise_rtp^2 + onoise_rtn^2
+let load = onoise_r.xsampler.xrsip1.rbody^2 + onoise_r.xsampler.xrsip1.rhead^2 + onoise_r.xsampler.xrsip2.rbody^2 + onoise_r.xsampler.xrsip2.rhead^2 + onoise_r.xsampler.xrsin1.rbody^2 + onoise_r.xsampler.xrsin1.rhead^2
+let load = load + onoise_r.xsampler.xrsin2.rbody^2 + onoise_r.xsampler.xrsin2.rhead^2 + onoise_r.xsampler.xrtip.rbody^2 + onoise_r.xsampler.xrtip.rhead^2 + onoise_r.xsampler.xrtin.rbody^2 + onoise_r.xsampler.xrtin.rhead^2
 let nf_phase1_db = 10*log10(total/((8/pi^2)*source))
 let opamp_share_phase1 = (total - source - rin - rf - quad - load)/total
 * poly resistors must show thermal noise
@@ -90,7 +92,8 @@ let source = onoise_rsp^2 + onoise_rsn^2
 let rin = onoise_r.xtia.xrin1.rsky130_fd_pr__res_generic_po^2 + onoise_r.xtia.xrin2.rsky130_fd_pr__res_generic_po^2
 let rf = onoise_r.xtia.xrf1.rbody^2 + onoise_r.xtia.xrf1.rhead^2 + onoise_r.xtia.xrf2.rbody^2 + onoise_r.xtia.xrf2.rhead^2
 let quad = onoise.m.xquad.xmp1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xquad.xmp2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xquad.xmn1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xquad.xmn2.msky130_fd_pr__nfet_01v8_lvt^2
-let load = onoise_rlp^2 + onoise_rln^2 + onoise_rtp^2 + onoise_rtn^2
+let load = onoise_r.xsampler.xrsip1.rbody^2 + onoise_r.xsampler.xrsip1.rhead^2 + onoise_r.xsampler.xrsip2.rbody^2 + onoise_r.xsampler.xrsip2.rhead^2 + onoise_r.xsampler.xrsin1.rbody^2 + onoise_r.xsampler.xrsin1.rhead^2
+let load = load + onoise_r.xsampler.xrsin2.rbody^2 + onoise_r.xsampler.xrsin2.rhead^2 + onoise_r.xsampler.xrtip.rbody^2 + onoise_r.xsampler.xrtip.rhead^2 + onoise_r.xsampler.xrtin.rbody^2 + onoise_r.xsampler.xrtin.rhead^2
 let nf_phase2_db = 10*log10(total/((8/pi^2)*source))
 let opamp_share_phase2 = (total - source - rin - rf - quad - load)/total
 let output_noise_phase2_nv = 1e9*onoise_spectrum
