@@ -161,10 +161,12 @@ IIP3 come from a coherent DFT over 2 us after 1 us of settling.
      - stretch, at least -8
      - dBm
 
-The port is not matched. Its voltage is lower than the 225 ohm of a
-simple estimate gives, because the baseband capacitor loads the quad at
-the sum frequency, so the gain referred to the port voltage is 18.8 dB
-against the 16.5 dB of G = (2/pi) Rf / (Rin + Ron).
+The port is not matched. The port voltage of 21.3 mV per tone against
+35.6 mV open-circuit gives a port impedance of about 74 ohm differential,
+against about 225 ohm in a simple estimate, because the baseband
+capacitor loads the quad at the sum frequency. The gain referred to the
+port voltage is therefore 18.8 dB against the 16.5 dB of
+G = (2/pi) Rf / (Rin + Ron).
 
 5 Blocks
 ========
