@@ -57,7 +57,7 @@ would have broken a budget, and low where it touches a stretch row.
        driver's typical on-resistance, with the drivers sized for a small
        and matched on-resistance.
      - dac_static prints the major-carry DNL from all 256 levels at every
-       corner.
+       corner, held by the row dither_major_carry_dnl.
    * - 4
      - res_high_po at 0.75% unit mismatch gives about 0.6 LSB of
        major-carry DNL, and all 15 model records must hold.
@@ -80,8 +80,9 @@ would have broken a budget, and low where it touches a stretch row.
      - medium
      - 1.2 mW for the DAC with units near 5 kohm. The DAC settles in the
        48.8 ns low phase of the sample clock.
-     - dac_settling at ss_cold, and sampler_errors in twotone, which
-       checks every dither level against the LFSR's code.
+     - dac_settling at every corner, held by the row dither_settling,
+       and sampler_errors in twotone, which checks every dither level
+       against the LFSR's code.
    * - 7
      - The model's 15 records and the benches add to about 127 min on
        one thread.
