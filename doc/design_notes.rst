@@ -138,3 +138,21 @@ the corner named.
    product falls to -86.7 dBc and the sampled IM3 agrees within 0.16 dB.
    The dither settles in 44.6 ns at ss_cold, against 42.3 ns before and
    45 ns allowed.
+
+4.7 Offset of the untrimmed comparator
+   The third sizing takes the offset at its cause. The pairs are plain
+   pfet_01v8 of 8 um by 1 um, which fit because the 4:1 input networks
+   put their gates near 0.15 V, so even at ss_cold the tail has about
+   0.3 V. The tails are wide triode switches, which keeps the pairs at
+   about 1 V of overdrive and linear over the whole dither. Their gain
+   before the latch is then only about 1.7, so the latch PMOS are 32 um
+   wide at minimum length. At 0.5 um length they regenerated in 6.5 ns at
+   ss_cold, against 5 ns allowed. An NMOS on each tail discharges it while
+   the clock is low. Tails limited to a small current gave the pairs only
+   0.17 V of overdrive, and they saturated over the dither (INL 2.4 to
+   3.2 LSB in a reduced bench). With this sizing a 10 mV offset on one
+   latch PMOS moves the IF threshold by 23 mV, against 286 mV for 30 mV
+   before. The offsets of the five mismatch samples fall to -29 mV to
+   +40 mV (28 mV one sigma) and their INL to 0.04 to 0.40 LSB. The fifth
+   sample keeps a bow of about 0.4 LSB, which halves with ideal resistors
+   in the input networks, and its mechanism is not found yet.
