@@ -52,7 +52,7 @@ XMCN2  clock_stage_two  clock_stage_one  vss          vss  sky130_fd_pr__nfet_01
 + ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 XMCP2  clock_stage_two  clock_stage_one  vdd          vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1
 + ad=0.29    as=0.29    pd=2.58   ps=2.58
-* drives two tails and six resets
+* drives two tails and four resets
 XMCN3  clock_inverse    clock_stage_two  vss          vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
 + ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMCP3  clock_inverse    clock_stage_two  vdd          vdd  sky130_fd_pr__pfet_01v8      w=2.5   l=0.15  nf=1
@@ -62,44 +62,33 @@ XMCP3  clock_inverse    clock_stage_two  vdd          vdd  sky130_fd_pr__pfet_01
 * StrongARM
 * ---------------------------------------------------------------------------
 * Each pair has a tail of its own, since a shared one steers current
-* between the pairs as the IF common mode moves. The gates sit near
-* 0.15 V, so the pairs run at about 1 V of overdrive and are linear over
-* the full dither; keep the tails wide so that this holds. Their gain
-* before the latch is then only about 1.7, so the latch PMOS are wide,
-* since their mismatch reaches the taps divided only by that gain.
+* between the pairs as the IF common mode moves.
 
-* tails, wide triode switches
-XMTI   tail_if          clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=2
-+ ad=1.16    as=2.32    pd=8.58   ps=17.16
-XMTD   tail_dither      clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=2
-+ ad=1.16    as=2.32    pd=8.58   ps=17.16
-* IF pair, regular Vt for matching
-XMIP   drain_inp        tap_inp          tail_if      vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
-+ ad=1.16    as=2.32    pd=8.58   ps=17.16
-XMIN   drain_inn        tap_inn          tail_if      vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
-+ ad=1.16    as=2.32    pd=8.58   ps=17.16
+* tails, triode switches
+XMTI   tail_if          clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58    as=0.58    pd=4.58   ps=4.58
+XMTD   tail_dither      clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58    as=0.58    pd=4.58   ps=4.58
+* IF pair, small for low kickback
+XMIP   drain_inp        tap_inp          tail_if      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   nf=1
++ ad=0.58    as=0.58    pd=4.58   ps=4.58
+XMIN   drain_inn        tap_inn          tail_if      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   nf=1
++ ad=0.58    as=0.58    pd=4.58   ps=4.58
 * dither pair, identical
-XMDP   drain_inp        tap_dp           tail_dither  vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
-+ ad=1.16    as=2.32    pd=8.58   ps=17.16
-XMDN   drain_inn        tap_dn           tail_dither  vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
-+ ad=1.16    as=2.32    pd=8.58   ps=17.16
-* Make the cross-coupled PMOS wide rather than long, since at 0.5 um
-* they regenerate too slowly and take 6.5 ns at ss_cold.
-XMLP   latch_inp        latch_inn        drain_inp    vdd  sky130_fd_pr__pfet_01v8      w=32    l=0.15  nf=8
-+ ad=4.64    as=5.8     pd=34.32  ps=42.9
-XMLN   latch_inn        latch_inp        drain_inn    vdd  sky130_fd_pr__pfet_01v8      w=32    l=0.15  nf=8
-+ ad=4.64    as=5.8     pd=34.32  ps=42.9
+XMDP   drain_inp        tap_dp           tail_dither  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   nf=1
++ ad=0.58    as=0.58    pd=4.58   ps=4.58
+XMDN   drain_inn        tap_dn           tail_dither  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   nf=1
++ ad=0.58    as=0.58    pd=4.58   ps=4.58
+* cross-coupled PMOS, low node capacitance
+XMLP   latch_inp        latch_inn        drain_inp    vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMLN   latch_inn        latch_inp        drain_inn    vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29    as=0.29    pd=2.58   ps=2.58
 * cross-coupled NMOS, regeneration
-XMNP   latch_inp        latch_inn        vss          vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58   ps=9.16
-XMNN   latch_inn        latch_inp        vss          vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58   ps=9.16
-* Discharge the tails while the clock is low, so that each decision
-* starts from the same tail charge and none of the last one remains.
-XMRTI  tail_if          clock_inverse    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1
-+ ad=0.145   as=0.145   pd=1.58   ps=1.58
-XMRTD  tail_dither      clock_inverse    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1
-+ ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMNP   latch_inp        latch_inn        vss          vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMNN   latch_inn        latch_inp        vss          vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29    as=0.29    pd=2.58   ps=2.58
 * resets, small, 48 ns to act
 XMRDP  drain_inp        clock_inverse    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1
 + ad=0.145   as=0.145   pd=1.58   ps=1.58

@@ -155,4 +155,10 @@ the corner named.
    before. The offsets of the five mismatch samples fall to -29 mV to
    +40 mV (28 mV one sigma) and their INL to 0.04 to 0.40 LSB. The fifth
    sample keeps a bow of about 0.4 LSB, which halves with ideal resistors
-   in the input networks, and its mechanism is not found yet.
+   in the input networks, and its mechanism is not found yet. In the
+   whole-circuit run the larger pairs' kickback, which depends on each
+   decision, spreads over the spectrum at the IF taps, and the 870 MHz bin
+   read -81.4 dBc at tt and -78.5 dBc at ff_hot (its neighbours -77 to
+   -91 dBc), which fails alias_suppression. This sizing was therefore taken
+   out again, and the comparator keeps the second sizing of note 4.6 until
+   its kickback is reduced.
