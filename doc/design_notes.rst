@@ -160,5 +160,5 @@ the corner named.
    decision, spreads over the spectrum at the IF taps, and the 870 MHz bin
    read -81.4 dBc at tt and -78.5 dBc at ff_hot (its neighbours -77 to
    -91 dBc), which fails alias_suppression. This sizing was therefore taken
-   out again, and the comparator keeps the second sizing of note 4.6 until
-   its kickback is reduced.
+   out again, and the comparator keeps its first sizing, with the input
+   networks of note 4.6, until the kickback of a larger pair is reduced.
