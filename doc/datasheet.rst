@@ -90,7 +90,7 @@ capacitor corners follow the transistor corner.
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of ``.ci/run`` on commit 944cb32,
+The figures below come from the CI run of ``.ci/run`` on commit cc2bfb7,
 in which ``signoff run`` simulated the schematic at the three corners. The
 two tones are at 436.0 MHz and 436.5 MHz, -25 dBm each, from a 50 ohm
 differential source through 1 nF DC blocks, with the LO at 434.0 MHz and

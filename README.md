@@ -32,7 +32,7 @@ supply (vdd, 1.62 V to 1.98 V) and ground (vss).
 ## 2 Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 944cb32, in which `signoff run signoff/bhavi.toml` simulated the
+commit cc2bfb7, in which `signoff run signoff/bhavi.toml` simulated the
 schematic at the three corners tt, ss_cold and ff_hot. No block is drawn
 yet, so no figure comes from an extracted layout, and the channel model
 does not exist yet. The run's verdict is `SIGNOFF OPEN`: every failing
@@ -56,6 +56,7 @@ own rows, each with its worst figure over the corners.
 | TIA start-up after a 1 ms ramp from vdd (us) | at most 5 | 0 | 0 | 0 | met |
 | TIA recovery from outputs at vdd (us) | at most 5 | 2.15 | 3.76 | 1.63 | met |
 | dither full scale, differential (V) | at least 0.90 | 1.050 | 0.944 | 1.156 | met |
+| dither major-carry DNL (LSB) | -0.1 to 0.1 | 0.000 | -0.005 | -0.007 | met |
 | dither settling to 1/4 LSB (ns) | at most 45 | 36.1 | 44.6 | 28.3 | met |
 | 870 MHz product at the comparator (dBc) | at most -80 | -93.9 | -101.8 | -86.7 | met |
 | sampled against continuous IM3 (dB) | -0.5 to 0.5 | 0.44 | -0.12 | 0.16 | met |
@@ -76,9 +77,9 @@ row is out of reach with the output common mode at vdd/3, as the design
 review found. The open rows and every part not built yet are listed with
 their reasons in `signoff/pending`, which `.ci/run` prints.
 
-One twotone run (two circuits, 3 us each, largest step 20 ps) took 949 s
+One twotone run (two circuits, 3 us each, largest step 20 ps) took 863 s
 of wall-clock time in its single-threaded ngspice process at tt in the
-same CI run, against a target of 12 min, which it misses. The whole `.ci/run` took 16 min on 8 cores.
+same CI run, against a target of 12 min, which it misses. The whole `.ci/run` took 15 min on 8 cores.
 
 The plots below were made by `doc/plots.py` from the twotone run at tt of
 the same CI run.
