@@ -269,9 +269,8 @@ if {[catch {
     if {[llength $sampled] != $window_samples} {
         error "[llength $sampled] clock edges in the window, not $window_samples"
     }
-    set sample_bins [list [expr {round(1.5e6 * $window_s)}] [expr {round(3.0e6 * $window_s)}]]
     set worst_delta 0.0
-    foreach bin $sample_bins {
+    foreach bin [list $bin_product_low $bin_product_high] {
         set continuous [measure::amplitude $record(tap_if) $bin]
         set discrete [measure::amplitude $sampled $bin]
         set delta [measure::db [expr {$discrete / $continuous}]]
