@@ -6,14 +6,14 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 LOGIC    := build/logic
 
-.PHONY: all twotone logic test test-measure signoff corners clean
+.PHONY: all twotone logic layout test test-measure signoff corners crossings clean
 
 # ---------------------------------------------------------------------------
 # Whole circuit at typical
 # ---------------------------------------------------------------------------
 all: twotone
 
-twotone: logic
+twotone: logic layout
 	signoff sim signoff/bhavi.toml twotone --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
@@ -30,12 +30,28 @@ $(LOGIC)/bhavi_cosim.so: rtl/bhavi_cosim.v rtl/dither_lfsr.sv rtl/selftest.sv
 	test -f $@
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# Each script draws one cell into the current folder; the core script
+# reads the three blocks drawn before it.
+LAYOUT   := build/layout
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && for cell in quad tia comparator core; do \
+	    $(MAGIC) ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1 \
+	        && test -f $$cell.gds || { cat $$cell.log; exit 1; }; \
+	done
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: test-measure logic signoff
+test: test-measure logic layout signoff
 
 test-measure:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_netlist.tcl
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -45,11 +61,16 @@ signoff:
 # ---------------------------------------------------------------------------
 # Longer runs, outside CI
 # ---------------------------------------------------------------------------
-corners: logic
+corners: logic layout
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/bhavi.toml twotone --corner $$corner \
 	        --out build/signoff/twotone.$$corner || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the specification's
+# ranges; the datasheet records the table that it prints.
+crossings: layout
+	signoff run signoff/crossings/crossings.toml
 
 clean:
 	rm -rf build

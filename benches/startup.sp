@@ -2,9 +2,7 @@
 * startup.sp    TIA start-up, slow ramp and latch recovery
 * ---------------------------------------------------------------------------
 
-.include ../cells/quad.spice
-.include ../cells/tia.spice
-.include ../cells/comparator.spice
+.include ../cells/core.spice
 
 * ---------------------------------------------------------------------------
 * Supply
@@ -28,28 +26,22 @@ CBP     block_p   rfp       1n
 CBN     block_n   rfn       1n
 
 * ---------------------------------------------------------------------------
-* Signal path
+* Core
 * ---------------------------------------------------------------------------
-* quad gates from the ramping supply, one LO phase
-XQUAD   rfp  rfn  vdd  0  bbp  bbn  0              quad
-XTIA    bbp  bbn  ifp  ifn  vdd  0                 tia
-
-* ---------------------------------------------------------------------------
-* Sampler load
-* ---------------------------------------------------------------------------
-* clock held low, tails off
+* quad gates from the ramping supply, one LO phase; sampler clock held
+* low, tails off; dither inputs at a third of the ramping supply through
+* the DAC's 3 kohm
 VCLK    clk       0         0
-* dither inputs at a third of the ramping supply through 3 kohm
 BDITHER dither    0         v = v(vdd)/3
 RDP     dither    dp        3k
 RDN     dither    dn        3k
-XSAMPLER ifp ifn dp dn clk bit vdd 0           comparator
+XCORE   rfp  rfn  vdd  0  dp  dn  clk  ifp  ifn  bit  vdd  0  core
 
 * ---------------------------------------------------------------------------
 * Initial state
 * ---------------------------------------------------------------------------
 * zero in the first run; the supply in the slow-ramp and latch runs
-.ic v(bbp)={held} v(bbn)={held} v(ifp)={held} v(ifn)={held}
+.ic v(xcore.bbp)={held} v(xcore.bbn)={held} v(ifp)={held} v(ifn)={held}
 
 * ---------------------------------------------------------------------------
 * Runs

@@ -4,6 +4,7 @@
 
 set root [pwd]
 source [file join $root lib bench.tcl]
+source [file join $root lib netlist.tcl]
 
 if {[catch {bench::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} message]} {
     puts stderr "tia_loop: $message"
@@ -15,108 +16,48 @@ set netlist $env(SIGNOFF_NETLIST)
 # ---------------------------------------------------------------------------
 # Loop breaks
 # ---------------------------------------------------------------------------
-# device   net moved from   net moved to
-set breaks {
-    XRF1   outn             feedback_n
-    XCF1   outn             feedback_n
-    XRF2   outp             feedback_p
-    XCF2   outp             feedback_p
-    XM11   common_mid       common_in
-}
-set ground vss
-
-# ---------------------------------------------------------------------------
-# Netlist splice
-# ---------------------------------------------------------------------------
-# Lines of a netlist with continuations joined
-proc logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# Header line and body lines of one subcircuit, its .ends left out
-proc subcircuit {lines name} {
-    set start [lsearch -regexp -nocase $lines "^\\s*\\.subckt\\s+$name\\s"]
-    if {$start < 0} {
-        error "no .subckt $name in the netlist"
-    }
-    set end [lsearch -regexp -nocase -start $start $lines {^\s*\.ends\M}]
-    if {$end < 0} {
-        error ".subckt $name has no .ends"
-    }
-    return [list [lindex $lines $start] [lrange $lines [expr {$start + 1}] [expr {$end - 1}]]]
-}
-
-# Every node named in a subcircuit, its ports included
-proc subcircuit_nodes {header body} {
-    set nodes [lrange [regexp -all -inline {\S+} $header] 2 end]
-    foreach line $body {
-        set words [regexp -all -inline {\S+} $line]
-        if {[regexp {^[A-Za-z]} [lindex $words 0]]} {
-            lappend nodes {*}[lrange [call_nodes $words] 1 end]
-        }
-    }
-    return [lsort -unique [string tolower $nodes]]
-}
-
-# Name and nodes of a subcircuit call: the words before the first parameter,
-# less the last one, which names the subcircuit
-proc call_nodes {words} {
-    set first [lsearch -glob $words *=*]
-    if {$first < 0} {
-        set first [llength $words]
-    }
-    return [lrange $words 0 [expr {$first - 2}]]
-}
-
-# Body with one terminal of a device moved from one net to another
-proc move_terminal {body device from to} {
-    set found [lsearch -all -regexp -nocase $body "^\\s*$device\\s"]
-    if {[llength $found] == 0} {
-        error "device $device not found in the tia"
-    }
-    if {[llength $found] > 1} {
-        error "device $device appears [llength $found] times in the tia"
-    }
-    set index [lindex $found 0]
-    set words [regexp -all -inline {\S+} [lindex $body $index]]
-    set terminals [lsearch -all -exact -nocase [lrange [call_nodes $words] 1 end] $from]
-    if {[llength $terminals] != 1} {
-        error "device $device has [llength $terminals] terminals on net $from, not one"
-    }
-    lset words [expr {[lindex $terminals 0] + 1}] $to
-    return [lreplace $body $index $index [join $words " "]]
-}
+# The extraction renumbers devices, so each break is found by the nets its
+# devices join. The schematic core is flattened the way the extraction
+# names its nets, so both are spliced alike.
+set ground      vss
+set outp        ifp
+set outn        ifn
+set sum_p       xtia_sum_p
+set sum_n       xtia_sum_n
+set common_mid  xtia_common_mid
+set common_tail xtia_common_tail
 
 if {[catch {
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
+    set lines [netlist::logical_lines [netlist::load $netlist]]
+    set header [lindex [netlist::subcircuit $lines core] 0]
+    set body [netlist::flatten $lines core]
 
-    lassign [subcircuit [logical_lines $text] tia] header body
-    set nodes [subcircuit_nodes $header $body]
-    if {[lsearch -exact $nodes $ground] < 0} {
-        error "net $ground not found in the tia"
-    }
-    foreach {device from to} $breaks {
-        if {[lsearch -exact $nodes $from] < 0} {
-            error "net $from not found in the tia"
-        }
-        if {[lsearch -exact $nodes $to] >= 0} {
-            error "net $to already exists in the tia"
+    set nodes [netlist::nodes $header $body]
+    foreach net [list $ground $outp $outn $sum_p $sum_n $common_mid $common_tail] {
+        if {[lsearch -exact $nodes $net] < 0} {
+            error "net $net not found in the core"
         }
     }
-    foreach {device from to} $breaks {
-        set body [move_terminal $body $device $from $to]
+    foreach net {feedback_p feedback_n common_in} {
+        if {[lsearch -exact $nodes $net] >= 0} {
+            error "net $net already exists in the core"
+        }
     }
-    regsub -nocase {^(\s*\.subckt\s+)tia} $header {\1tia_probed} header
+
+    # Rf, Cf and their wiring capacitance at each output
+    foreach {output sum feedback} [list $outn $sum_p feedback_n $outp $sum_n feedback_p] {
+        lassign [netlist::split_between $body $output $sum $feedback] body kinds
+        if {[lsearch -exact $kinds resistor] < 0 || [lsearch -exact $kinds mim] < 0} {
+            error "no resistor and MIM capacitor join $output and $sum (found: $kinds)"
+        }
+    }
+
+    # common-mode sense device
+    lassign [netlist::move_gate $body $common_mid $common_tail common_in] body moved
+    if {$moved == 0} {
+        error "no MOS has its gate on $common_mid and its source on $common_tail"
+    }
+    regsub -nocase {^(\s*\.subckt\s+)core\M} $header {\1core_probed} header
 } message]} {
     puts stderr "tia_loop: $netlist: $message"
     exit 1
@@ -125,13 +66,13 @@ if {[catch {
 # Zero-volt sources carry the loop current; zero-amp sources inject into
 # the load side of each break.
 set probed [join [list $header {*}$body \
-    "VLOOPP feedback_p outp 0" \
+    "VLOOPP feedback_p $outp 0" \
     "ILOOPP $ground feedback_p 0" \
-    "VLOOPN feedback_n outn 0" \
+    "VLOOPN feedback_n $outn 0" \
     "ILOOPN $ground feedback_n 0" \
-    "VLOOPC common_in common_mid 0" \
+    "VLOOPC common_in $common_mid 0" \
     "ILOOPC $ground common_in 0" \
-    ".ends tia_probed"] \n]
+    ".ends core_probed"] \n]
 
 # ---------------------------------------------------------------------------
 # Deck
@@ -143,7 +84,7 @@ set deck [subst -nocommands {* tia_loop.sp    TIA differential and common-mode l
 .include $netlist
 
 * ---------------------------------------------------------------------------
-* TIA with loop probes
+* Core with loop probes in its TIA
 * ---------------------------------------------------------------------------
 $probed
 
@@ -168,21 +109,15 @@ CBP     block_p   rfp       1n
 CBN     block_n   rfn       1n
 
 * ---------------------------------------------------------------------------
-* Signal path
+* Core
 * ---------------------------------------------------------------------------
-XQUAD   rfp  rfn  lop  lon  bbp  bbn  0            quad
-XTIA    bbp  bbn  ifp  ifn  vdd  0                 tia_probed
-
-* ---------------------------------------------------------------------------
-* Sampler load
-* ---------------------------------------------------------------------------
-* clock held low, tails off
+* sampler clock held low, tails off
 VCLK    clk       0         0
-* dither inputs at vdd/3 through 3 kohm
+* dither inputs at vdd/3 through the DAC's 3 kohm
 VDITHER dither    0         {vdd/3}
 RDP     dither    dp        3k
 RDN     dither    dn        3k
-XSAMPLER ifp ifn dp dn clk bit vdd 0           comparator
+XCORE   rfp  rfn  lop  lon  dp  dn  clk  ifp  ifn  bit  vdd  0  core_probed
 
 * ---------------------------------------------------------------------------
 * Loop gain
@@ -201,36 +136,36 @@ let tia_power_mw = -1e3*i(vdd)*v(vdd)
 print output_cm_v tia_power_mw
 
 * differential voltage injection, opposite phase on the two sides
-alter @v.xtia.vloopn[acmag] = 1
-alter @v.xtia.vloopp[acmag] = 1
-alter @v.xtia.vloopp[acphase] = 180
+alter @v.xcore.vloopn[acmag] = 1
+alter @v.xcore.vloopp[acmag] = 1
+alter @v.xcore.vloopp[acphase] = 180
 ac dec 50 10k 3G
-let tv = -(v(ifn) - v(ifp))/(v(xtia.feedback_n) - v(xtia.feedback_p))
-alter @v.xtia.vloopn[acmag] = 0
-alter @v.xtia.vloopp[acmag] = 0
+let tv = -(v(ifn) - v(ifp))/(v(xcore.feedback_n) - v(xcore.feedback_p))
+alter @v.xcore.vloopn[acmag] = 0
+alter @v.xcore.vloopp[acmag] = 0
 
 * differential current injection
-alter @i.xtia.iloopn[acmag] = 1
-alter @i.xtia.iloopp[acmag] = 1
-alter @i.xtia.iloopp[acphase] = 180
+alter @i.xcore.iloopn[acmag] = 1
+alter @i.xcore.iloopp[acmag] = 1
+alter @i.xcore.iloopp[acphase] = 180
 ac dec 50 10k 3G
-let probe = (i(v.xtia.vloopn) - i(v.xtia.vloopp))/2
+let probe = (i(v.xcore.vloopn) - i(v.xcore.vloopp))/2
 let ti = probe/(1 - probe)
-alter @i.xtia.iloopn[acmag] = 0
-alter @i.xtia.iloopp[acmag] = 0
+alter @i.xcore.iloopn[acmag] = 0
+alter @i.xcore.iloopp[acmag] = 0
 
 * common-mode voltage injection in the sense path
-alter @v.xtia.vloopc[acmag] = 1
+alter @v.xcore.vloopc[acmag] = 1
 ac dec 50 10k 3G
-let tv = -v(xtia.common_mid)/v(xtia.common_in)
-alter @v.xtia.vloopc[acmag] = 0
+let tv = -v(xcore.$common_mid)/v(xcore.common_in)
+alter @v.xcore.vloopc[acmag] = 0
 
 * common-mode current injection
-alter @i.xtia.iloopc[acmag] = 1
+alter @i.xcore.iloopc[acmag] = 1
 ac dec 50 10k 3G
-let probe = i(v.xtia.vloopc)
+let probe = i(v.xcore.vloopc)
 let ti = probe/(1 - probe)
-alter @i.xtia.iloopc[acmag] = 0
+alter @i.xcore.iloopc[acmag] = 0
 
 * closed loop from the source
 alter @vsp[acmag] = 0.5
@@ -238,7 +173,7 @@ alter @vsn[acmag] = 0.5
 alter @vsn[acphase] = 180
 ac dec 50 10k 3G
 let gain_db = db(v(ifp) - v(ifn))
-let open_db = db((v(ifp) - v(ifn))/(v(xtia.sum_p) - v(xtia.sum_n)))
+let open_db = db((v(ifp) - v(ifn))/(v(xcore.$sum_p) - v(xcore.$sum_n)))
 let loop_diff = (ac1.tv*ac2.ti - 1)/(ac1.tv + ac2.ti + 2)
 let loop_cm = (ac3.tv*ac4.ti - 1)/(ac3.tv + ac4.ti + 2)
 let diff_db = db(loop_diff)

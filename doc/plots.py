@@ -29,8 +29,8 @@ def window(table, name):
     return table[name][keep]
 
 
-def spectrum_plot(table, out):
-    samples = window(table, "if_a")
+def spectrum_plot(table, out, source):
+    samples = window(table, "if")
     amplitude = 2.0 * np.abs(np.fft.rfft(samples)) / len(samples)
     frequency = np.arange(len(amplitude)) / WINDOW_S
     level = 20.0 * np.log10(np.maximum(amplitude, 1e-12))
@@ -41,13 +41,13 @@ def spectrum_plot(table, out):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("IF amplitude (dBV)")
     axes.set_ylim(-160, 0)
-    axes.set_title("TIA output, two tones at -25 dBm, tt, schematic")
+    axes.set_title(f"TIA output, two tones at -25 dBm, tt, {source}")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
 
 
-def sampler_plot(table, out):
+def sampler_plot(table, out, source):
     time = table["time"]
     keep = (time >= 1.0e-6) & (time < 1.6e-6)
     figure, axes = plt.subplots(figsize=(6.0, 3.2), dpi=100)
@@ -57,7 +57,7 @@ def sampler_plot(table, out):
               label="decision (scaled)")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("differential (mV)")
-    axes.set_title("Sampler inputs and decisions, tt, schematic")
+    axes.set_title(f"Sampler inputs and decisions, tt, {source}")
     axes.legend(loc="upper right", fontsize=7)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -65,12 +65,12 @@ def sampler_plot(table, out):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        sys.exit("usage: plots.py TWOTONE_RUN_FOLDER")
-    table = read_table(Path(arguments[0]) / "twotone.txt")
+    if len(arguments) != 2 or arguments[1] not in ("schematic", "extracted core"):
+        sys.exit("usage: plots.py TWOTONE_RUN_FOLDER 'schematic'|'extracted core'")
+    table = read_table(Path(arguments[0]) / "drawn_main.txt")
     doc = Path(__file__).resolve().parent
-    spectrum_plot(table, doc / "twotone_spectrum.png")
-    sampler_plot(table, doc / "twotone_sampler.png")
+    spectrum_plot(table, doc / "twotone_spectrum.png", arguments[1])
+    sampler_plot(table, doc / "twotone_sampler.png", arguments[1])
 
 
 if __name__ == "__main__":

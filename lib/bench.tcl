@@ -28,28 +28,100 @@ proc bench::top_level {path} {
     return [join $lines \n]
 }
 
-# Deck and simulator settings in the working folder, then one batch run;
-# returns the wall time in seconds
-proc bench::run_ngspice {name deck} {
-    set handle [open $name.sp w]
-    puts $handle $deck
-    close $handle
-
+# Simulator settings in the working folder
+proc bench::write_spiceinit {} {
     set handle [open .spiceinit w]
     puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1"
     close $handle
+}
 
-    set start [clock milliseconds]
-    set status [catch {exec ngspice -b $name.sp >& $name.log}]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
+# Log of a finished run, checked for ngspice's own failures
+proc bench::check_log {name status} {
     set handle [open $name.log r]
     set log [read $handle]
     close $handle
     if {$status || [regexp -line {^\s*Error|simulation\(s\) aborted|Timestep too small} $log]} {
         error "ngspice failed; see [file join [pwd] $name.log]"
     }
+}
+
+# Deck and simulator settings in the working folder, then one batch run;
+# returns the wall time in seconds
+proc bench::run_ngspice {name deck} {
+    set handle [open $name.sp w]
+    puts $handle $deck
+    close $handle
+    bench::write_spiceinit
+
+    set start [clock milliseconds]
+    set status [catch {exec ngspice -b $name.sp >& $name.log}]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    bench::check_log $name $status
     return $seconds
+}
+
+# Several decks as separate batch runs side by side, one thread each;
+# takes a dict of name and deck, returns a dict of name and wall time
+proc bench::run_ngspice_parallel {decks} {
+    dict for {name deck} $decks {
+        set handle [open $name.sp w]
+        puts $handle $deck
+        close $handle
+        file delete -force $name.status
+    }
+    bench::write_spiceinit
+
+    # Each run writes its exit status and its start and end times.
+    set script {
+        for name in "$@"; do
+            (start=$(date +%s.%N)
+             ngspice -b "$name.sp" > "$name.log" 2>&1
+             echo "$? $start $(date +%s.%N)" > "$name.status") &
+        done
+        wait
+    }
+    exec sh -c $script sh {*}[dict keys $decks]
+
+    set seconds [dict create]
+    set failures {}
+    foreach name [dict keys $decks] {
+        if {![file exists $name.status]} {
+            lappend failures "$name left no status"
+            continue
+        }
+        set handle [open $name.status r]
+        lassign [read $handle] status start end
+        close $handle
+        if {[catch {bench::check_log $name $status} message]} {
+            lappend failures $message
+            continue
+        }
+        dict set seconds $name [expr {$end - $start}]
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    return $seconds
+}
+
+# Whether the core in a netlist is the extracted, flat one
+proc bench::core_is_drawn {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\s*\.subckt\s+core\s} $text]} {
+        error "no .subckt core in $path"
+    }
+    return [expr {![regexp -nocase -line {^\s*x\S*\s.*\s(quad|tia|comparator)\s*$} $text]}]
+}
+
+# Path of a block's inner net inside a core instance: the extraction
+# flattens x1/n to x1_n
+proc bench::core_net {drawn core block net} {
+    if {$drawn} {
+        return "$core.x${block}_$net"
+    }
+    return "$core.x$block.$net"
 }
 
 # Values that ngspice printed as "name = number" in a log, as a dict; the

@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------------------
+# test_netlist.tcl    known-answer tests of the netlist splicing
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib netlist.tcl]
+set cases [file join $root tests cases]
+
+set failures 0
+set passes 0
+
+proc check {name condition} {
+    global failures passes
+    if {$condition} {
+        incr passes
+        puts "pass  $name"
+    } else {
+        incr failures
+        puts "FAIL  $name"
+    }
+}
+
+proc fails_with {script pattern} {
+    if {[catch {uplevel 1 $script} message]} {
+        return [string match $pattern $message]
+    }
+    return 0
+}
+
+# ---------------------------------------------------------------------------
+# Flattening
+# ---------------------------------------------------------------------------
+set lines [netlist::logical_lines [netlist::load [file join $cases small_core.spice]]]
+set flat [netlist::flatten $lines core]
+check "flatten keeps every device"      [expr {[llength $flat] == 7}]
+check "flatten maps ports"              [expr {[lsearch -exact $flat "Xxamp_xrf b xamp_sum vss sky130_fd_pr__res_high_po_0p69 l=10"] >= 0}]
+check "flatten prefixes inner nets"     [expr {[lsearch -glob $flat "Xxamp_xm1 xamp_first xamp_sum xamp_tail vdd *"] >= 0}]
+check "flatten keeps the caller's own"  [expr {[lsearch -exact $flat "C1 b xamp_sum 1f"] >= 0}]
+check "continuation lines joined"       [expr {[llength [netlist::logical_lines "a b\n+ c\nd"]] == 2}]
+
+# ---------------------------------------------------------------------------
+# Loop breaks
+# ---------------------------------------------------------------------------
+# The resistor lists the output first and the MIM the sum first, so both
+# orders of the two nets are found.
+lassign [netlist::split_between $flat b xamp_sum feedback] split kinds
+check "split finds resistor, MIM, wire" [expr {[lsort $kinds] eq [lsort {resistor mim capacitor}]}]
+check "split moves the output side"     [expr {[lsearch -exact $split "Xxamp_xrf feedback xamp_sum vss sky130_fd_pr__res_high_po_0p69 l=10"] >= 0}]
+check "split leaves the MIM's sum side" [expr {[lsearch -exact $split "Xxamp_xcf xamp_sum feedback sky130_fd_pr__cap_mim_m3_1 w=10 l=10"] >= 0}]
+lassign [netlist::split_between $flat xamp_sum b feedback] reversed kinds
+check "split by the other net"          [expr {[llength $kinds] == 3 && [lsearch -glob $reversed "Xxamp_xrf b feedback *"] >= 0}]
+lassign [netlist::split_between $flat xamp_sum xamp_tail feedback] untouched kinds
+check "split ignores MOS channels"      [expr {[llength $kinds] == 0 && $untouched eq $flat}]
+
+lassign [netlist::move_gate $flat xamp_mid xamp_tail common_in] moved count
+check "gate moved on one device"        [expr {$count == 1}]
+check "gate moved on the right device"  [expr {[lsearch -glob $moved "Xxamp_xm2 xamp_first common_in xamp_tail *"] >= 0 \
+                                              && [lsearch -glob $moved "Xxamp_xm3 xamp_first xamp_mid xamp_other *"] >= 0}]
+
+# ---------------------------------------------------------------------------
+# Noisy resistors
+# ---------------------------------------------------------------------------
+lassign [netlist::noisy_resistors [netlist::load [file join $cases small_core.spice]]] text count
+check "fixed-width resistor mapped"     [expr {$count == 1 && [string match "*XRF outp sum vss sky130_fd_pr__res_high_po w=0.69 l=10*" $text]}]
+check "generic resistor left alone"     [string match "*XRIN inp sum sky130_fd_pr__res_generic_po w=5 l=10*" $text]
+check "unknown width fails"             [fails_with {netlist::noisy_resistors "XR a b c sky130_fd_pr__res_high_po_9p99 l=1"} "*no width known*"]
+
+# ---------------------------------------------------------------------------
+# Bad inputs
+# ---------------------------------------------------------------------------
+check "missing file fails"              [fails_with {netlist::load [file join $cases absent.spice]} "*does not exist*"]
+check "missing subcircuit fails"        [fails_with {netlist::flatten $lines top} "*no .subckt top*"]
+set short [netlist::logical_lines [netlist::load [file join $cases port_mismatch.spice]]]
+check "node count mismatch fails"       [fails_with {netlist::flatten $short core} "*3 nodes for the 4 ports*"]
+check "unterminated subcircuit fails"   [fails_with {netlist::subcircuit {".subckt core a b" "R1 a b 1"} core} "*no .ends*"]
+
+puts "netlist tests: $passes passed, $failures failed"
+exit [expr {$failures > 0}]
