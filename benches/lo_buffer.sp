@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 
 .include ../cells/lo_buffer.spice
-.include ../cells/quad.spice
+.include ../cells/core.spice
 
 * ---------------------------------------------------------------------------
 * Supplies and clock
@@ -14,14 +14,23 @@ VLO  lo_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 RLO  lo_source lo 50
 
 * ---------------------------------------------------------------------------
-* Buffer into the quad
+* Buffer into the core
 * ---------------------------------------------------------------------------
-* Quad channels biased at the common mode so the gate load is real
+* The quad's gates and their wiring load the buffer inside the core,
+* which is the extraction once the core is drawn.
 XBUF lo lop lon vdd vss lo_buffer
-XQUAD rf rf lop lon bb bb vss quad
-VCM  cm 0 {vdd/3}
-RRF  rf cm 25
-RBB  bb cm 100
+* RF port from 50 ohm through DC blocks, sampler stopped
+RSP  0 block_p 25
+RSN  0 block_n 25
+CBP  block_p rf_p 1n
+CBN  block_n rf_n 1n
+VCLK clk 0 0
+VDP  dither 0 {vdd/3}
+RDP  dither dp 3k
+RDN  dither dn 3k
+* own supply, so the power figure stays the buffer's
+VDDC vdd_core 0 {vdd}
+XCORE rf_p rf_n lop lon dp dn clk ifp ifn bit vdd_core vss core
 
 .control
 set num_threads=1

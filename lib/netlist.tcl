@@ -144,7 +144,9 @@ proc netlist::split_between {body net_a net_b new_net} {
 }
 
 # Every MOS with its gate on gate_net and its source on source_net has its
-# gate moved to new_net. Returns the body and the count moved.
+# gate moved to new_net. Source and drain are taken either way round,
+# since the extraction writes the fingers of one device in both
+# orientations. Returns the body and the count moved.
 proc netlist::move_gate {body gate_net source_net new_net} {
     set moved 0
     set index 0
@@ -152,7 +154,7 @@ proc netlist::move_gate {body gate_net source_net new_net} {
         set device [netlist::device $line]
         if {[dict size $device] && [netlist::kind $device] eq "mos"} {
             set nodes [dict get $device nodes]
-            if {[lindex $nodes 1] eq $gate_net && [lindex $nodes 2] eq $source_net} {
+            if {[lindex $nodes 1] eq $gate_net && ([lindex $nodes 2] eq $source_net || [lindex $nodes 0] eq $source_net)} {
                 dict set device nodes [lreplace $nodes 1 1 $new_net]
                 lset body $index [netlist::line_of $device]
                 incr moved

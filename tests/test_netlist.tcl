@@ -32,7 +32,7 @@ proc fails_with {script pattern} {
 # ---------------------------------------------------------------------------
 set lines [netlist::logical_lines [netlist::load [file join $cases small_core.spice]]]
 set flat [netlist::flatten $lines core]
-check "flatten keeps every device"      [expr {[llength $flat] == 7}]
+check "flatten keeps every device"      [expr {[llength $flat] == 8}]
 check "flatten maps ports"              [expr {[lsearch -exact $flat "Xxamp_xrf b xamp_sum vss sky130_fd_pr__res_high_po_0p69 l=10"] >= 0}]
 check "flatten prefixes inner nets"     [expr {[lsearch -glob $flat "Xxamp_xm1 xamp_first xamp_sum xamp_tail vdd *"] >= 0}]
 check "flatten keeps the caller's own"  [expr {[lsearch -exact $flat "C1 b xamp_sum 1f"] >= 0}]
@@ -53,8 +53,10 @@ lassign [netlist::split_between $flat xamp_sum xamp_tail feedback] untouched kin
 check "split ignores MOS channels"      [expr {[llength $kinds] == 0 && $untouched eq $flat}]
 
 lassign [netlist::move_gate $flat xamp_mid xamp_tail common_in] moved count
-check "gate moved on one device"        [expr {$count == 1}]
-check "gate moved on the right device"  [expr {[lsearch -glob $moved "Xxamp_xm2 xamp_first common_in xamp_tail *"] >= 0 \
+# XM4 is a finger written drain for source, as the extraction may
+check "gate moved on both fingers"      [expr {$count == 2}]
+check "gate moved on the right devices" [expr {[lsearch -glob $moved "Xxamp_xm2 xamp_first common_in xamp_tail *"] >= 0 \
+                                              && [lsearch -glob $moved "Xxamp_xm4 xamp_tail common_in xamp_first *"] >= 0 \
                                               && [lsearch -glob $moved "Xxamp_xm3 xamp_first xamp_mid xamp_other *"] >= 0}]
 
 # ---------------------------------------------------------------------------
