@@ -7,37 +7,56 @@
 * ---------------------------------------------------------------------------
 * Input networks
 * ---------------------------------------------------------------------------
-* Each input divides 4:1 to vss through a 2.02 kohm, 2.35 pF tap, pole
-* 33.7 MHz at tt. The dither series resistor is 3.0 kohm short of the IF
-* one, so that the DAC's own output resistance completes it. A 0.3 pF
-* middle node on each input adds a pole near 200 MHz, which holds the
-* 870 MHz commutation product under -80 dBc at ff_hot.
+* Each input divides 4:1 to vss through 24.0 kohm in two halves and
+* 8.1 kohm at the tap, with its -3 dB point near 38 MHz at tt. The dither
+* side's first half is 3.0 kohm short, so that the DAC's own output
+* resistance completes it and all four inputs see the same source. Keep
+* more of the capacitance at the middle node than equal poles would put
+* there, since the tap pole then settles the dither faster at the same
+* rejection of the 870 MHz product.
 
-* IF series 8.0 kohm in two halves, 1.41 um for matching
-XRSIP1 inp              middle_inp       vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
-XRSIP2 middle_inp       tap_inp          vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
-XRSIN1 inn              middle_inn       vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
-XRSIN2 middle_inn       tap_inn          vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
-* dither series 5.0 kohm, the DAC's 3.0 kohm ahead of the first kohm
-XRSDP1 dp               middle_dp        vss          sky130_fd_pr__res_high_po  w=1.41  l=3.12
-XRSDP2 middle_dp        tap_dp           vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
-XRSDN1 dn               middle_dn        vss          sky130_fd_pr__res_high_po  w=1.41  l=3.12
-XRSDN2 middle_dn        tap_dn           vss          sky130_fd_pr__res_high_po  w=1.41  l=16.155
-* middle 0.3 pF, second pole near 200 MHz against the 870 MHz product
-XCMIP  middle_inp       vss              sky130_fd_pr__cap_mim_m3_1  w=12    l=12
-XCMIN  middle_inn       vss              sky130_fd_pr__cap_mim_m3_1  w=12    l=12
-XCMDP  middle_dp        vss              sky130_fd_pr__cap_mim_m3_1  w=12    l=12
-XCMDN  middle_dn        vss              sky130_fd_pr__cap_mim_m3_1  w=12    l=12
-* shunt 2.7 kohm, sets 4:1
-XRTIP  tap_inp          vss              vss          sky130_fd_pr__res_high_po  w=1.41  l=10.52
-XRTIN  tap_inn          vss              vss          sky130_fd_pr__res_high_po  w=1.41  l=10.52
-XRTDP  tap_dp           vss              vss          sky130_fd_pr__res_high_po  w=1.41  l=10.52
-XRTDN  tap_dn           vss              vss          sky130_fd_pr__res_high_po  w=1.41  l=10.52
-* tap 2.33 pF, sets the pole
-XCTIP  tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=34    l=34
-XCTIN  tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=34    l=34
-XCTDP  tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=34    l=34
-XCTDN  tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=34    l=34
+* IF series, first half, 12.0 kohm
+XRSIP1 inp              middle_inp       vss          sky130_fd_pr__res_high_po_1p41  l=50.90
+XRSIN1 inn              middle_inn       vss          sky130_fd_pr__res_high_po_1p41  l=50.90
+* dither series, first half less the DAC, 9.0 kohm
+XRSDP1 dp               middle_dp        vss          sky130_fd_pr__res_high_po_1p41  l=37.87
+XRSDN1 dn               middle_dn        vss          sky130_fd_pr__res_high_po_1p41  l=37.87
+* series, second half, 12.0 kohm
+XRSIP2 middle_inp       tap_inp          vss          sky130_fd_pr__res_high_po_1p41  l=50.90
+XRSIN2 middle_inn       tap_inn          vss          sky130_fd_pr__res_high_po_1p41  l=50.90
+XRSDP2 middle_dp        tap_dp           vss          sky130_fd_pr__res_high_po_1p41  l=50.90
+XRSDN2 middle_dn        tap_dn           vss          sky130_fd_pr__res_high_po_1p41  l=50.90
+* shunt, 8.1 kohm, sets 4:1
+XRTIP  tap_inp          vss              vss          sky130_fd_pr__res_high_po_1p41  l=33.96
+XRTIN  tap_inn          vss              vss          sky130_fd_pr__res_high_po_1p41  l=33.96
+XRTDP  tap_dp           vss              vss          sky130_fd_pr__res_high_po_1p41  l=33.96
+XRTDN  tap_dn           vss              vss          sky130_fd_pr__res_high_po_1p41  l=33.96
+* middle, one 0.12 pF unit, second pole
+XCMIP  middle_inp       vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCMIN  middle_inn       vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCMDP  middle_dp        vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCMDN  middle_dn        vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+* tap, five units, 0.62 pF, first pole
+XCTIP1 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTIP2 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTIP3 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTIP4 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTIP5 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTIN1 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTIN2 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTIN3 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTIN4 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTIN5 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDP1 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDP2 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDP3 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDP4 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDP5 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDN1 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDN2 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDN3 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDN4 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+XCTDN5 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
 
 * ---------------------------------------------------------------------------
 * Clock buffer
@@ -52,7 +71,7 @@ XMCN2  clock_stage_two  clock_stage_one  vss          vss  sky130_fd_pr__nfet_01
 + ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 XMCP2  clock_stage_two  clock_stage_one  vdd          vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1
 + ad=0.29    as=0.29    pd=2.58   ps=2.58
-* drives two tails and four resets
+* two tails, six resets
 XMCN3  clock_inverse    clock_stage_two  vss          vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
 + ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMCP3  clock_inverse    clock_stage_two  vdd          vdd  sky130_fd_pr__pfet_01v8      w=2.5   l=0.15  nf=1
@@ -62,33 +81,50 @@ XMCP3  clock_inverse    clock_stage_two  vdd          vdd  sky130_fd_pr__pfet_01
 * StrongARM
 * ---------------------------------------------------------------------------
 * Each pair has a tail of its own, since a shared one steers current
-* between the pairs as the IF common mode moves.
+* between the pairs as the IF common mode moves. The gates sit near
+* 0.15 V, so plain PMOS pairs keep their overdrive even at ss_cold and
+* stay linear over the full dither; keep the tails wide so that this
+* holds. Their gain before the latch is low, so the latch PMOS are wide,
+* since their mismatch reaches the taps divided by that gain.
 
-* tails, triode switches
-XMTI   tail_if          clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1
-+ ad=0.58    as=0.58    pd=4.58   ps=4.58
-XMTD   tail_dither      clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1
-+ ad=0.58    as=0.58    pd=4.58   ps=4.58
-* IF pair, small for low kickback
-XMIP   drain_inp        tap_inp          tail_if      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   nf=1
-+ ad=0.58    as=0.58    pd=4.58   ps=4.58
-XMIN   drain_inn        tap_inn          tail_if      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   nf=1
-+ ad=0.58    as=0.58    pd=4.58   ps=4.58
+* tails, wide triode switches
+XMTI   tail_if          clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
++ ad=2.32    as=2.32    pd=16.58  ps=16.58
+XMTD   tail_dither      clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
++ ad=2.32    as=2.32    pd=16.58  ps=16.58
+* IF pair, regular Vt for matching
+XMIP   drain_inp        tap_inp          tail_if      vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
++ ad=1.16    as=2.32    pd=8.58   ps=17.16
+XMIN   drain_inn        tap_inn          tail_if      vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
++ ad=1.16    as=2.32    pd=8.58   ps=17.16
 * dither pair, identical
-XMDP   drain_inp        tap_dp           tail_dither  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   nf=1
-+ ad=0.58    as=0.58    pd=4.58   ps=4.58
-XMDN   drain_inn        tap_dn           tail_dither  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5   nf=1
-+ ad=0.58    as=0.58    pd=4.58   ps=4.58
-* cross-coupled PMOS, low node capacitance
-XMLP   latch_inp        latch_inn        drain_inp    vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1
-+ ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMLN   latch_inn        latch_inp        drain_inn    vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1
-+ ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMDP   drain_inp        tap_dp           tail_dither  vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
++ ad=1.16    as=2.32    pd=8.58   ps=17.16
+XMDN   drain_inn        tap_dn           tail_dither  vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
++ ad=1.16    as=2.32    pd=8.58   ps=17.16
+* Make the cross-coupled PMOS wide rather than long, since at 0.5 um
+* they regenerate too slowly and take 6.5 ns at ss_cold.
+XMLP   latch_inp        latch_inn        drain_inp    vdd  sky130_fd_pr__pfet_01v8      w=32    l=0.15  nf=2
++ ad=4.64    as=9.28    pd=32.58  ps=65.16
+XMLN   latch_inn        latch_inp        drain_inn    vdd  sky130_fd_pr__pfet_01v8      w=32    l=0.15  nf=2
++ ad=4.64    as=9.28    pd=32.58  ps=65.16
 * cross-coupled NMOS, regeneration
-XMNP   latch_inp        latch_inn        vss          vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
-+ ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMNN   latch_inn        latch_inp        vss          vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
-+ ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMNP   latch_inp        latch_inn        vss          vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58   ps=8.58
+XMNN   latch_inn        latch_inp        vss          vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58   ps=8.58
+* Discharge the tails while the clock is low, so that each decision
+* starts from the same tail charge and none of the last one remains.
+XMRTI  tail_if          clock_inverse    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1
++ ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMRTD  tail_dither      clock_inverse    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1
++ ad=0.145   as=0.145   pd=1.58   ps=1.58
+* Integrate the pair current on the shared drains before the latch
+* engages. The larger gain ahead of the latch divides its offset, which
+* would otherwise bow the threshold at the ends of the dither, where the
+* pairs' gain falls.
+XCDP   drain_inp        vss              sky130_fd_pr__cap_mim_m3_1  w=4.5   l=4.5
+XCDN   drain_inn        vss              sky130_fd_pr__cap_mim_m3_1  w=4.5   l=4.5
 * resets, small, 48 ns to act
 XMRDP  drain_inp        clock_inverse    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1
 + ad=0.145   as=0.145   pd=1.58   ps=1.58
@@ -143,24 +179,5 @@ XMRPA  stack_reset      reset            vdd          vdd  sky130_fd_pr__pfet_01
 + ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMRPB  bit              bit_inverse      stack_reset  vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1
 + ad=0.58    as=0.58    pd=4.58   ps=4.58
-
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-* taps: 40 um of met2 at 0.1 fF/um
-CWTIP  tap_inp          vss              4f
-CWTIN  tap_inn          vss              4f
-CWTDP  tap_dp           vss              4f
-CWTDN  tap_dn           vss              4f
-* shared drains: 15 um of met1 at 0.1 fF/um
-CWDP   drain_inp        vss              1.5f
-CWDN   drain_inn        vss              1.5f
-* latch nodes: 10 um of met1 at 0.1 fF/um
-CWLP   latch_inp        vss              1f
-CWLN   latch_inn        vss              1f
-* clock: 30 um of met1 at 0.1 fF/um
-CWCK   clock_inverse    vss              3f
-* bit: 20 um of met2 at 0.1 fF/um
-CWBT   bit              vss              2f
 
 .ends comparator

@@ -45,9 +45,9 @@ XINVERSE  restored    leg_inverse  vdd vss  dither_dac_driver
 * Unit R 5.12 kohm, 513 um2 for 0.096% sigma
 * Kept this small, since larger units add poly capacitance that costs
 * the settling margin at ss_cold
-XRA       node         middle       vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
+XRA       node         middle       vss  sky130_fd_pr__res_high_po_5p73  l=89.16
 * Shortened 0.21 um to take up the driver Ron
-XRB       middle       drive        vss  sky130_fd_pr__res_high_po  w=5.73  l=88.95
+XRB       middle       drive        vss  sky130_fd_pr__res_high_po_5p73  l=88.95
 .ends dither_dac_leg
 
 * ---------------------------------------------------------------------------
@@ -82,13 +82,13 @@ XLEGP5     ladder_p5  drive_p5     vss  dither_dac_leg
 XLEGP6     ladder_p6  drive_p6     vss  dither_dac_leg
 XLEGP7     outp       drive_p7     vss  dither_dac_leg
 * Series R, one unit each
-XRP0      ladder_p0    ladder_p1    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRP1      ladder_p1    ladder_p2    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRP2      ladder_p2    ladder_p3    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRP3      ladder_p3    ladder_p4    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRP4      ladder_p4    ladder_p5    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRP5      ladder_p5    ladder_p6    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRP6      ladder_p6    outp         vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
+XRP0      ladder_p0    ladder_p1    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRP1      ladder_p1    ladder_p2    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRP2      ladder_p2    ladder_p3    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRP3      ladder_p3    ladder_p4    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRP4      ladder_p4    ladder_p5    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRP5      ladder_p5    ladder_p6    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRP6      ladder_p6    outp         vss  sky130_fd_pr__res_high_po_5p73  l=89.16
 
 * ---------------------------------------------------------------------------
 * Complement ladder
@@ -104,13 +104,13 @@ XLEGN5     ladder_n5  drive_n5     vss  dither_dac_leg
 XLEGN6     ladder_n6  drive_n6     vss  dither_dac_leg
 XLEGN7     outn       drive_n7     vss  dither_dac_leg
 * Series R, one unit each
-XRN0      ladder_n0    ladder_n1    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRN1      ladder_n1    ladder_n2    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRN2      ladder_n2    ladder_n3    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRN3      ladder_n3    ladder_n4    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRN4      ladder_n4    ladder_n5    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRN5      ladder_n5    ladder_n6    vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
-XRN6      ladder_n6    outn         vss  sky130_fd_pr__res_high_po  w=5.73  l=89.16
+XRN0      ladder_n0    ladder_n1    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRN1      ladder_n1    ladder_n2    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRN2      ladder_n2    ladder_n3    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRN3      ladder_n3    ladder_n4    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRN4      ladder_n4    ladder_n5    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRN5      ladder_n5    ladder_n6    vss  sky130_fd_pr__res_high_po_5p73  l=89.16
+XRN6      ladder_n6    outn         vss  sky130_fd_pr__res_high_po_5p73  l=89.16
 
 * ---------------------------------------------------------------------------
 * Output network
@@ -118,18 +118,18 @@ XRN6      ladder_n6    outn         vss  sky130_fd_pr__res_high_po  w=5.73  l=89
 * 8.05 kohm down sets the full scale with the ladder's R
 * Drawn narrow, since its 0.16% mismatch moves the offset only 0.04 LSB
 * and the smaller area saves 0.2 ns of settling
-XRDOWNP   outp         vss          vss  sky130_fd_pr__res_high_po  w=2.85  l=69.41
-XRDOWNN   outn         vss          vss  sky130_fd_pr__res_high_po  w=2.85  l=69.41
+XRDOWNP   outp         vss          vss  sky130_fd_pr__res_high_po_2p85  l=69.41
+XRDOWNN   outn         vss          vss  sky130_fd_pr__res_high_po_2p85  l=69.41
 * 72 kohm up lifts the common mode to vdd/3, four 18 kohm pieces
 * Narrow, mismatch moves the offset under 0.01 LSB
-XRUPP1    vdd          up_p1        vss  sky130_fd_pr__res_high_po  w=1.41  l=76.95
-XRUPP2    up_p1        up_p2        vss  sky130_fd_pr__res_high_po  w=1.41  l=76.95
-XRUPP3    up_p2        up_p3        vss  sky130_fd_pr__res_high_po  w=1.41  l=76.95
-XRUPP4    up_p3        outp         vss  sky130_fd_pr__res_high_po  w=1.41  l=76.95
-XRUPN1    vdd          up_n1        vss  sky130_fd_pr__res_high_po  w=1.41  l=76.95
-XRUPN2    up_n1        up_n2        vss  sky130_fd_pr__res_high_po  w=1.41  l=76.95
-XRUPN3    up_n2        up_n3        vss  sky130_fd_pr__res_high_po  w=1.41  l=76.95
-XRUPN4    up_n3        outn         vss  sky130_fd_pr__res_high_po  w=1.41  l=76.95
+XRUPP1    vdd          up_p1        vss  sky130_fd_pr__res_high_po_1p41  l=76.95
+XRUPP2    up_p1        up_p2        vss  sky130_fd_pr__res_high_po_1p41  l=76.95
+XRUPP3    up_p2        up_p3        vss  sky130_fd_pr__res_high_po_1p41  l=76.95
+XRUPP4    up_p3        outp         vss  sky130_fd_pr__res_high_po_1p41  l=76.95
+XRUPN1    vdd          up_n1        vss  sky130_fd_pr__res_high_po_1p41  l=76.95
+XRUPN2    up_n1        up_n2        vss  sky130_fd_pr__res_high_po_1p41  l=76.95
+XRUPN3    up_n2        up_n3        vss  sky130_fd_pr__res_high_po_1p41  l=76.95
+XRUPN4    up_n3        outn         vss  sky130_fd_pr__res_high_po_1p41  l=76.95
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

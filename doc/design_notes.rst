@@ -162,3 +162,115 @@ the corner named.
    -91 dBc), which fails alias_suppression. This sizing was therefore taken
    out again, and the comparator keeps its first sizing, with the input
    networks of note 4.6, until the kickback of a larger pair is reduced.
+
+5 TIA repairs
+=============
+
+5.1 Bias start-up at ss_cold
+   The bias is now an NMOS gate-source voltage across a 22.5 kohm
+   res_high_po resistor, which holds the unit current at 24.1 uA at tt,
+   24.4 uA at ss_cold and 24.6 uA at ff_hot. Its first start-up device
+   pulled bias_p to vss and at ss_cold held bias_p below bias_set, which
+   starved the follower and locked the loop at 16 uA with the kick still
+   on. The kick device now draws from bias_p into the bias resistor, so it
+   raises bias_set and releases itself.
+
+5.2 Output following the input common mode
+   With the fixed current bias the tail sits near the edge of saturation
+   at ss_cold, and while the DC blocks charged through Rf the output
+   followed the slowly settling input common mode. Start-up took 4.1 us
+   and latch recovery 4.5 us at ss_cold. The replica's gate now follows
+   the sums' mid-point (input_mid), which gives 1.85 us and 1.87 us.
+
+5.3 Mirror error of narrow fingers
+   One 14 um finger mirrored from a 2 um diode carried 7.7 times the
+   diode's current, not 7, and put the output common mode 16 mV high. The
+   controlled loads are now drawn in fingers of the diode's width.
+
+5.4 Common-mode loop on the extraction
+   The common-mode loop gain stayed near 0 dB between 40 MHz and 150 MHz.
+   The extraction gives one shorted dummy of the input pair the tail net's
+   whole diffusion (1353 um2 and 9359 um of perimeter), which lifted that
+   stretch above 0 dB and left 3 deg of margin at ss_cold. Halving the
+   controlled loads' share from 7 to 3.5 units gives 83 deg on the
+   extraction at ss_cold and 72 deg at ff_hot. A narrower sense pair also
+   worked, but its tail lost headroom at ss_cold and the output common
+   mode sat 40 mV low.
+
+5.5 Latch-up rule on the input pair
+   A 44 um row of the input pair left its middle fingers 22 um from the
+   ring and failed LU.3 (15 um to a tap). Each row is now two segments
+   around an n-tap column.
+
+5.6 High-po resistors extracted as generic poly
+   A GDS written after ``drc style drc(full)`` in the same Magic session
+   lacked the RPM layer (86/20), so its high-po resistors extracted as
+   generic poly. The scripts write the GDS and run no DRC of their own.
+
+5.7 Gate resistance of the input pair
+   The input pair's fingers are 93.75 um wide and contacted at both ends,
+   about 12 ohm of gate resistance per device, which the capacitance-only
+   extraction leaves out. A run with that resistance lumped at each gate
+   cost 3.8 deg of differential margin at ss_cold and 0.21 dB of noise
+   figure at tt. Forty-eight fingers per device would halve it, but the
+   TIA would then extract to about 185 MOS devices against 151 and slow
+   every two-tone run.
+
+6 Quad and core layout
+======================
+
+6.1 Finger count of the switches
+   Sixteen fingers of 5 um doubled the extracted device count of the
+   quad. Eight fingers of 10 um give a 51 ps edge at the far end of each
+   gate at ss_cold, where four of 20 um would give 124 ps against the
+   120 ps limit, so eight were taken.
+
+6.2 LO load of the drawn quad
+   The quad's LO wiring adds about 21 fF to each phase, which raises the
+   skew at ss_cold from 10.34 ps to 10.89 ps. The core's LO ports end just
+   below the quad, and the lo_buffer bench now loads the buffer with the
+   core, so that it sees the extracted gates and wiring.
+
+6.3 Decks run outside signoff
+   A scratch deck run without signoff's start-up file (``ngbehavior=hsa``)
+   read 15.5 ps of skew instead of 10.3 ps. Scratch runs point
+   ``SPICE_USERINIT_DIR`` at a signoff run's ``spice`` folder.
+
+6.4 Magic units and the via procedures
+   With Magic's units set to microns, the kit's via procedures refused
+   every via and left the core's wires open. The core script sets microns
+   only while it reads the blocks.
+
+6.5 Label without metal
+   A block label with no metal under it reads back as an empty rectangle,
+   and the core's probe patch there shorted the comparator. The core
+   script now stops with a message when a label has no metal under it.
+
+7 Benches
+=========
+
+7.1 Extracted fingers written either way round
+   The extraction writes the fingers of one device with source and drain
+   in either order, so the loop bench found only half of the common-mode
+   sense pair's fingers by their source net and read 148 deg of
+   common-mode margin at 17 MHz on the extracted core. The bench now takes
+   a finger's source and drain either way round, which gives 58.8 deg at
+   58 MHz.
+
+7.2 Sampled DFT of the clocked taps
+   A 34-point DFT of the clocked comparator's taps at its internal clock
+   edges read the 3.0 MHz product 3.6 to 11.6 dB high at tt, depending on
+   the instant taken, even 1 ns ahead of the clock pin. The taps still
+   carry the TIA's slow recovery from the previous decision's kickback,
+   which depends on that decision and on the dither, and over 34 samples
+   of one fixed dither sequence it does not average out. The folding
+   figures are therefore taken at the taps of a stopped comparator, and
+   the sampled DFT there at 16 phases across the LO period.
+
+7.3 Sampled IM3 against the 870 MHz product
+   At the taps of the stopped comparator the IM3 products are 74 dBc
+   below the tone at tt and the 870.0 MHz product 94 dBc below it. Over
+   16 LO-to-clock phases the folded product moves the sampled 3.0 MHz line
+   by up to 0.84 dB, against 0.5 dB allowed, where the single phase of the
+   earlier bench showed 0.44 dB. Holding 0.5 dB needs the folded product
+   about 25 dB under the IM3 line.

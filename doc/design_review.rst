@@ -162,3 +162,100 @@ shortest bench that shows it, and the table below gives the result.
        crossing in model_im3 come with the model (pending ``model_im3``).
      - dac_static prints full_scale_v, held by the row dither_full_scale
        at 0.90 V or more at every corner.
+
+3 Review of the first whole circuit
+===================================
+
+The netlists, benches and runs of the first whole circuit were read and
+the cases below worked through with short block runs. Each finding is
+listed with its failing case, the fix taken and the bench and row that
+cover it. Figures are in the datasheet, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Three of five mismatch samples at tt had comparator offsets of 235
+       to 415 mV at the IF, which with the two-tone peak at -20 dBm
+       leaves the IF outside 0.95 A of the dither range, and no row
+       compared the offset with the range.
+     - high
+     - COMPARATOR_FIX
+     - headroom prints headroom_margin_mv, 0.95 A less the IF two-tone
+       peak at -20 dBm, the comparator's IF-referred offset and the TIA's
+       output offset, held at zero or more by the row dither_headroom in
+       five mismatch samples at ss_cold. comparator_dynamic_inl runs its
+       five samples at tt and at ss_cold.
+   * - 11
+     - The TIA's bias followed vdd - Vsg and fell from 23.6 uA to
+       14.9 uA at ss_cold, where the output stage could not source the
+       peak load current at -20 dBm, so IIP3 from the self-test level
+       extrapolated to about -5 dBm.
+     - high
+     - TIA_FIX
+     - twotone prints iip3_selftest_dbm and selftest_iip3_delta_db at
+       every corner, held within 1 dB by the row selftest_iip3, and the
+       row iip3 is judged on the extracted core.
+   * - 12
+     - Both circuits of the two-tone run carried the comparator's input
+       network, so sampler_iip3_loss_db compared clocked with stopped and
+       read 0.00 dB, while connecting the network cost 2 to 3 dB.
+     - high
+     - The reference circuit has no sampler connected at all. Both
+       circuits of the pair are built from the block schematics in the
+       bench's own decks and run side by side with the circuit that
+       signoff supplies. The network draws less current (finding 11).
+     - twotone prints sampler_iip3_loss_db, IIP3 without the sampler less
+       IIP3 with it clocked, on the schematic at every corner, held by
+       the locked row sampler_iip3_loss.
+   * - 13
+     - The folding figure was a continuous DFT of the clocked taps, so it
+       counted decision-dependent kickback that has decayed by the next
+       sample. The 865.5 MHz product was not measured, and the sampled
+       DFT was taken at one LO-to-clock phase.
+     - medium
+     - FOLDING_FIX
+     - folding runs the whole circuit with the comparator stopped and
+       prints alias_sum_dbc (870.0 MHz) and alias_third_dbc (865.5 MHz),
+       held at -80 dBc or lower by the rows alias_sum and alias_third,
+       and sampled_im3_delta_db, the worst of 16 phases across the LO
+       period, held within 0.5 dB by sampled_im3_agreement.
+   * - 14
+     - The DAC settled in 45.24 ns at the crossing of ff devices with
+       high resistors, against 45 ns, with 0.4 ns of margin at ss_cold,
+       and neither was listed.
+     - medium
+     - DAC_FIX
+     - dac_settling at every corner, held by dither_settling, and at the
+       crossings by ``make crossings``, whose table the datasheet
+       records.
+   * - 15
+     - The extraction writes res_high_po as fixed-width subcircuits, which
+       simulate 0.9 to 3.4% above the generic model and make no noise in
+       .noise, writes one device for every finger, and renumbers devices,
+       so the loop bench could not find its breaks.
+     - medium
+     - Every schematic uses the fixed-width names. The noise bench maps
+       each fixed-width resistor to the generic model of the same width
+       and length in its own copy of the netlist, and fails unless Rf
+       shows noise. Finger counts were chosen for the two-tone run's
+       time. The loop and noise benches find their devices by the nets
+       they join, on a flattened copy of the schematic core or on the
+       extracted core alike.
+     - noise prints noisy_resistors_mapped and rf_noise_phase1_nv;
+       tia_loop runs on the extracted core in both configurations; the
+       README records the two-tone run's time on the extraction.
+   * - 16
+     - G = (2/pi) Rf / (Rin + Ron) gives 16.5 dB where the transistors give
+       18.8 dB, because the port is about 74 ohm, not 225 ohm, so a model
+       built on the formula misses the 0.5 dB row.
+     - high
+     - The model's conversion gain and port impedance come from block
+       runs of the quad with its real load.
+     - Pending ``model_gain``, which comes with the channel model.
