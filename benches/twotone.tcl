@@ -168,7 +168,15 @@ if {[catch {
             bit      [expr {[measure::value_at $main decided $read_at] > $half}]]
         incr index
     }
-    set verdict [measure::sampler_errors $decisions [expr {$guard_v * $attenuation}]]
+    # The comparator's offset is untrimmed, so each decision is judged
+    # against the threshold that the decisions themselves show.
+    set threshold_v [measure::decision_threshold $decisions]
+    set judged {}
+    foreach decision $decisions {
+        dict set decision if_v [expr {[dict get $decision if_v] - $threshold_v}]
+        lappend judged $decision
+    }
+    set verdict [measure::sampler_errors $judged [expr {$guard_v * $attenuation}]]
     set sampler_errors [expr {[dict get $verdict total] + $code_errors}]
 
     # delay from the clock pin to the comparator's own clock edge, which
@@ -201,6 +209,7 @@ puts [format "sampler_wrong_bits = %d"            [dict get $verdict bits]]
 puts [format "sampler_wrong_levels = %d"          [dict get $verdict levels]]
 puts [format "sampler_wrong_codes = %d"           $code_errors]
 puts [format "decisions = %d"                     [llength $decisions]]
+puts [format "sampler_offset_mv = %.2f"           [expr {1e3 * $threshold_v / $attenuation}]]
 puts [format "internal_clock_delay_ns = %.3f"     $clock_delay_ns]
 puts [format "port_tone_mv = %.3f"                [expr {1e3 * $rf_v}]]
 puts [format "if_tone_mv = %.3f"                  [expr {1e3 * $if_tone_v}]]

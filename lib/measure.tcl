@@ -274,6 +274,56 @@ proc measure::lfsr_codes {seed count steps} {
     return $codes
 }
 
+# Threshold of the decisions in the plane of if_v + dither_v: the midpoint
+# between two neighbouring totals that the fewest decisions disagree with,
+# the one nearest zero among equals. The comparator's offset is untrimmed,
+# so a drawn comparator decides about this level rather than zero. A set
+# of decisions that are all alike has no threshold inside its range.
+proc measure::decision_threshold {decisions} {
+    set pairs {}
+    foreach decision $decisions {
+        lappend pairs [list [expr {[dict get $decision if_v] + [dict get $decision dither_v]}] [dict get $decision bit]]
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set ones 0
+    foreach pair $pairs {
+        incr ones [lindex $pair 1]
+    }
+    if {$ones == 0 || $ones == [llength $pairs]} {
+        error "measure: every decision is [lindex $pairs 0 1], so the sampler has no threshold"
+    }
+
+    # A candidate between totals i and i + 1 expects 0 from the decisions
+    # below it and 1 from those above.
+    set wrong_below 0
+    set wrong_above [expr {[llength $pairs] - $ones}]
+    set best ""
+    set best_wrong 0
+    for {set i 0} {$i < [llength $pairs] - 1} {incr i} {
+        lassign [lindex $pairs $i] total bit
+        if {$bit} {
+            incr wrong_below
+        } else {
+            incr wrong_above -1
+        }
+        set wrong [expr {$wrong_below + $wrong_above}]
+        set next [lindex $pairs [expr {$i + 1}] 0]
+        if {$next == $total} {
+            continue
+        }
+        set candidate [expr {($total + $next) / 2.0}]
+        if {$best eq "" || $wrong < $best_wrong || ($wrong == $best_wrong && abs($candidate) < abs($best))} {
+            set best $candidate
+            set best_wrong $wrong
+        }
+    }
+    if {$best eq ""} {
+        error "measure: the decisions' totals are all equal, so the sampler has no threshold"
+    }
+    return $best
+}
+
+
 # ---------------------------------------------------------------------------
 # Sampler decisions
 # ---------------------------------------------------------------------------

@@ -172,6 +172,46 @@ set shifted [measure::sampler_errors [decisions_for $codes -1 9 0] 0.0005]
 check "sampler, one wrong level"   [expr {[dict get $shifted levels] == 1}]
 set inverted [measure::sampler_errors [decisions_for $codes -1 -1 1] 0.0005]
 check "sampler, swapped sign"      [expr {[dict get $inverted bits] >= 45}]
+
+# Decisions of a comparator whose threshold sits at offset_v, both signs
+proc offset_decisions {codes offset_v} {
+    set result {}
+    set index 0
+    foreach code $codes {
+        set dither [expr {0.002 * ($code - 127.5)}]
+        set if_v [expr {0.1 * sin($index)}]
+        lappend result [dict create if_v $if_v dither_v $dither code $code \
+            bit [expr {$if_v + $dither > $offset_v ? 1 : 0}]]
+        incr index
+    }
+    return $result
+}
+proc shifted_by {decisions threshold} {
+    set result {}
+    foreach decision $decisions {
+        dict set decision if_v [expr {[dict get $decision if_v] - $threshold}]
+        lappend result $decision
+    }
+    return $result
+}
+set high_offset [offset_decisions $codes 0.012]
+set low_offset  [offset_decisions $codes -0.012]
+set high_threshold [measure::decision_threshold $high_offset]
+set low_threshold  [measure::decision_threshold $low_offset]
+check "threshold, positive offset"  [expr {$high_threshold > 0.006 && $high_threshold < 0.018}]
+check "threshold, negative offset"  [expr {$low_threshold < -0.006 && $low_threshold > -0.018}]
+check "threshold, none about zero"  [expr {abs([measure::decision_threshold [decisions_for $codes -1 -1 0]]) < 0.006}]
+check "offset run clean once fit"   [expr {[dict get [measure::sampler_errors [shifted_by $high_offset $high_threshold] 0.0005] bits] == 0}]
+check "offset run fails unfit"      [expr {[dict get [measure::sampler_errors $high_offset 0.0005] bits] >= 1}]
+set one_wrong [offset_decisions $codes 0.012]
+set flipped_decision [lindex $one_wrong 7]
+dict set flipped_decision bit [expr {1 - [dict get $flipped_decision bit]}]
+lset one_wrong 7 $flipped_decision
+check "fit keeps a wrong bit"       [expr {[dict get [measure::sampler_errors [shifted_by $one_wrong [measure::decision_threshold $one_wrong]] 0.0005] bits] == 1}]
+set inverted_decisions [decisions_for $codes -1 -1 1]
+check "fit keeps a swapped sign"    [expr {[dict get [measure::sampler_errors [shifted_by $inverted_decisions [measure::decision_threshold $inverted_decisions]] 0.0005] bits] >= 20}]
+set stuck [list [dict create if_v 0.01 dither_v 0.0 code 1 bit 1] [dict create if_v -0.01 dither_v 0.0 code 2 bit 1]]
+check "stuck decisions fail"        [fails_with {measure::decision_threshold $stuck} "*no threshold*"]
 set guarded [list [dict create if_v 0.0004 dither_v -0.0001 code 1 bit 0] \
                   [dict create if_v 0.0 dither_v 0.002 code 2 bit 1] \
                   [dict create if_v 0.0 dither_v 0.004 code 3 bit 1]]
