@@ -122,9 +122,10 @@ XMRTD  tail_dither      clock_inverse    vss          vss  sky130_fd_pr__nfet_01
 * Integrate the pair current on the shared drains before the latch
 * engages. The larger gain ahead of the latch divides its offset, which
 * would otherwise bow the threshold at the ends of the dither, where the
-* pairs' gain falls.
-XCDP   drain_inp        vss              sky130_fd_pr__cap_mim_m3_1  w=4.5   l=4.5
-XCDN   drain_inn        vss              sky130_fd_pr__cap_mim_m3_1  w=4.5   l=4.5
+* pairs' gain falls. The drawn drains add about 19 fF of wiring, so the
+* capacitors are 3.3 um squares and the drains keep near 43 fF in all.
+XCDP   drain_inp        vss              sky130_fd_pr__cap_mim_m3_1  w=3.3   l=3.3
+XCDN   drain_inn        vss              sky130_fd_pr__cap_mim_m3_1  w=3.3   l=3.3
 * resets, small, 48 ns to act
 XMRDP  drain_inp        clock_inverse    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1
 + ad=0.145   as=0.145   pd=1.58   ps=1.58

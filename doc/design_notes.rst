@@ -195,6 +195,30 @@ the corner named.
    mismatch. Equal latch tracks between vss shields, with the clock moved
    away, bring it to -14.8 mV and 0.30 LSB.
 
+4.11 Drain coupling into the taps
+   In the first drawing the drain_inp strap lay over seven pair gates and
+   the drain_inn strap over five, and the tap tracks passed over the
+   latch PMOS whose sources are drain_inp only. The drains' common rise
+   therefore reached tap_inn 20% harder than tap_inp, which gave -14.8 mV
+   of offset on the extraction at ss_cold. Both straps now cover all eight
+   fingers and all four tap tracks cross both latch PMOS, which gives
+   +7.9 mV and 0.074 LSB of threshold INL without mismatch.
+
+4.12 Drain wiring load
+   About 19 fF of drawn wiring on each drain added to the 43 fF
+   integrating capacitors and slowed the extracted decision at 1 mV to
+   5.92 ns at ss_cold. The capacitors are now 3.3 um squares (24 fF), so
+   the drains carry about 43 fF in all, and the extracted decision takes
+   5.40 ns to 5.50 ns. The schematic takes 3.68 ns.
+
+4.13 Latch tracks side by side
+   The two latch tracks lay 1 um apart and coupled through 3.6 fF, which
+   their opposite swings in regeneration double. A vss shield between
+   them brings it to 1.7 fF, but the decision time did not improve
+   measurably, so the remaining 0.5 ns lies elsewhere (the latch PMOS's
+   own metal1 columns, 5.7 fF from drain to latch node, and the 33 um
+   latch tracks are the next candidates).
+
 5 TIA repairs
 =============
 

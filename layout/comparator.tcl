@@ -333,12 +333,14 @@ proc pair_finger {index} {
 set pmos_shift 0.18
 set nmos_shift 0.155
 
-# m2 tracks below the PMOS: the two latch nodes between two vss shields,
-# then the inverse clock
-set shield_tracks    {-10.0 -13.0}
+# m2 tracks below the PMOS: each latch node between vss shields, then the
+# inverse clock. Keep a shield between the two latch tracks, since side by
+# side they coupled 3.6 fF, which the opposite swings of regeneration
+# double, and slowed the decision at ss_cold.
+set shield_tracks    {-10.0 -12.0 -14.0}
 set latch_inp_track  -11.0
-set latch_inn_track  -12.0
-set clock_track      -14.0
+set latch_inn_track  -13.0
+set clock_track      -15.0
 
 place pair      sky130_fd_pr__pfet_01v8 0      0 "" {w 4 l 1 nf 8 guard 0}
 place latch_p   sky130_fd_pr__pfet_01v8 -9.0   0 "" {w 16 l 0.15 nf 2 guard 0}
@@ -358,9 +360,11 @@ set strap_y   {tail_if 1.35 drain_inn 0.45 drain_inp -0.45 tail_dither -1.35}
 for {set index 0} {$index <= 8} {incr index} {
     via 1 [pair_column $index] [dict get $strap_y [lindex $pair_nets $index]]
 }
+# Both drain straps span all eight fingers, so that each drain lies over
+# every gate equally and couples the same charge into each tap.
 horizontal metal2 1.35  -13.28 [pair_column 8]
-horizontal metal2 0.45  [pair_column 3] 9.48
-horizontal metal2 -0.45 -9.48 [pair_column 7]
+horizontal metal2 0.45  [pair_column 0] 9.48
+horizontal metal2 -0.45 -9.48 [pair_column 8]
 horizontal metal2 -1.35 [pair_column 2] 13.28
 
 # tails and latch sources onto the straps
@@ -392,6 +396,13 @@ foreach {input finger} {inp 0 dn 2 inn 3 dp 1} {
     set x [pair_finger $finger]
     via 1 $x $y
     horizontal metal2 $y $x [expr {[dict get $stripe second_$input] - $core_x}]
+}
+# The tap tracks pass over latch_p, whose sources are drain_inp, on their
+# way out. Carry all four out over latch_n too, and the drain_inn drop up
+# across them, so that each drain couples alike to every tap.
+foreach {input finger} {inp 0 dn 2 inn 3 dp 1} {
+    set y [expr {[dict get $tap_track $input] - $core_y}]
+    horizontal metal2 $y [pair_finger $finger] 10.0
 }
 
 # latch drains down to the latch tracks
@@ -500,21 +511,26 @@ foreach {drain drop strap} {-12.22 -11.6 1.35 12.22 11.6 -1.35} {
 }
 
 # Drains: shared drains up to their straps and down to their integrating
-# capacitors, below the vss bus, where no m3 of the StrongARM runs.
-set integrating_y -30.0
+# capacitors, below the vss bus, where no m3 of the StrongARM runs. The
+# capacitors are smaller than the schematic's first 4.5 um squares by the
+# drains' wiring, about 19 fF, so that the drawn drains carry the same
+# total; their top edge stays where it was.
+set integrating_side 3.3
+set integrating_half [expr {$integrating_side / 2.0}]
+set integrating_y    [expr {-27.75 - $integrating_half}]
 foreach {drain drop strap} {-9.22 -8.9 -0.45 9.22 8.9 0.45} {
     column_via $drain $nmos_y 0.5
     horizontal metal2 $nmos_y $drain $drop
     via 2 $drop $nmos_y
-    vertical metal3 $drop [expr {$integrating_y + 4.2}] $strap
+    set reach [expr {$drop < 0 ? $strap : 4.3}]
+    vertical metal3 $drop -25.8 $reach
     via 2 $drop $strap
     place integrating_[expr {$drop < 0 ? "p" : "n"}] sky130_fd_pr__cap_mim_m3_1 $drop $integrating_y "" \
-        {w 4.5 l 4.5 nx 1 ny 1}
-    rect metal4 [expr {$drop - 0.26}] [expr {$integrating_y + 2.0}] \
-                [expr {$drop + 0.26}] [expr {$integrating_y + 4.4}]
-    via 3 $drop [expr {$integrating_y + 4.2}]
-    vertical metal3 [expr {$drop + 1.8}] [expr {$integrating_y - 2.6}] [expr {1.0 - $core_y}]
-    via 2 [expr {$drop + 1.8}] [expr {1.0 - $core_y}]
+        [list w $integrating_side l $integrating_side nx 1 ny 1]
+    rect metal4 [expr {$drop - 0.26}] -28.0 [expr {$drop + 0.26}] -25.6
+    via 3 $drop -25.8
+    vertical metal3 [expr {$drop + 1.2}] [expr {$integrating_y - $integrating_half - 0.35}] [expr {1.0 - $core_y}]
+    via 2 [expr {$drop + 1.2}] [expr {1.0 - $core_y}]
 }
 
 # ---------------------------------------------------------------------------
