@@ -7,56 +7,69 @@
 * ---------------------------------------------------------------------------
 * Input networks
 * ---------------------------------------------------------------------------
-* Each input divides 4:1 to vss through 24.0 kohm in two halves and
-* 8.1 kohm at the tap, with its -3 dB point near 38 MHz at tt. The dither
-* side's first half is 3.0 kohm short, so that the DAC's own output
-* resistance completes it and all four inputs see the same source. Keep
-* more of the capacitance at the middle node than equal poles would put
-* there, since the tap pole then settles the dither faster at the same
-* rejection of the 870 MHz product.
+* Each input divides 4:1 to vss through 48.0 kohm in three sections of
+* 12.0, 18.0 and 18.0 kohm and 16.2 kohm at the tap, with its -3 dB point
+* near 35 MHz at tt. The dither side's first section is 3.0 kohm short, so
+* that the DAC's own output resistance completes it and all four inputs
+* see the same source. Keep the largest capacitor at the first node,
+* since the three near-equal poles then reject the 870 MHz product 13 to
+* 18 dB deeper than two sections did and still settle the dither faster.
+* Keep the resistance high and the capacitance low for these poles, since
+* the networks draw their current through the TIA's output stage, whose
+* third-order distortion grows with the cube of that current.
 
-* IF series, first half, 12.0 kohm
-XRSIP1 inp              middle_inp       vss          sky130_fd_pr__res_high_po_1p41  l=50.90
-XRSIN1 inn              middle_inn       vss          sky130_fd_pr__res_high_po_1p41  l=50.90
-* dither series, first half less the DAC, 9.0 kohm
-XRSDP1 dp               middle_dp        vss          sky130_fd_pr__res_high_po_1p41  l=37.87
-XRSDN1 dn               middle_dn        vss          sky130_fd_pr__res_high_po_1p41  l=37.87
-* series, second half, 12.0 kohm
-XRSIP2 middle_inp       tap_inp          vss          sky130_fd_pr__res_high_po_1p41  l=50.90
-XRSIN2 middle_inn       tap_inn          vss          sky130_fd_pr__res_high_po_1p41  l=50.90
-XRSDP2 middle_dp        tap_dp           vss          sky130_fd_pr__res_high_po_1p41  l=50.90
-XRSDN2 middle_dn        tap_dn           vss          sky130_fd_pr__res_high_po_1p41  l=50.90
-* shunt, 8.1 kohm, sets 4:1
-XRTIP  tap_inp          vss              vss          sky130_fd_pr__res_high_po_1p41  l=33.96
-XRTIN  tap_inn          vss              vss          sky130_fd_pr__res_high_po_1p41  l=33.96
-XRTDP  tap_dp           vss              vss          sky130_fd_pr__res_high_po_1p41  l=33.96
-XRTDN  tap_dn           vss              vss          sky130_fd_pr__res_high_po_1p41  l=33.96
-* middle, one 0.12 pF unit, second pole
-XCMIP  middle_inp       vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCMIN  middle_inn       vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCMDP  middle_dp        vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCMDN  middle_dn        vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-* tap, five units, 0.62 pF, first pole
-XCTIP1 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTIP2 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTIP3 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTIP4 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTIP5 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTIN1 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTIN2 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTIN3 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTIN4 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTIN5 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDP1 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDP2 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDP3 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDP4 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDP5 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDN1 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDN2 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDN3 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDN4 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
-XCTDN5 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=7.7   l=7.7
+* IF series, first section, 12.0 kohm
+XRSIP1 inp              first_inp        vss          sky130_fd_pr__res_high_po_1p41  l=50.90
+XRSIN1 inn              first_inn        vss          sky130_fd_pr__res_high_po_1p41  l=50.90
+* dither series, first section less the DAC, 9.0 kohm
+XRSDP1 dp               first_dp         vss          sky130_fd_pr__res_high_po_1p41  l=37.87
+XRSDN1 dn               first_dn         vss          sky130_fd_pr__res_high_po_1p41  l=37.87
+* series, second section, 18.0 kohm
+XRSIP2 first_inp        middle_inp       vss          sky130_fd_pr__res_high_po_1p41  l=76.96
+XRSIN2 first_inn        middle_inn       vss          sky130_fd_pr__res_high_po_1p41  l=76.96
+XRSDP2 first_dp         middle_dp        vss          sky130_fd_pr__res_high_po_1p41  l=76.96
+XRSDN2 first_dn         middle_dn        vss          sky130_fd_pr__res_high_po_1p41  l=76.96
+* series, third section, 18.0 kohm
+XRSIP3 middle_inp       tap_inp          vss          sky130_fd_pr__res_high_po_1p41  l=76.96
+XRSIN3 middle_inn       tap_inn          vss          sky130_fd_pr__res_high_po_1p41  l=76.96
+XRSDP3 middle_dp        tap_dp           vss          sky130_fd_pr__res_high_po_1p41  l=76.96
+XRSDN3 middle_dn        tap_dn           vss          sky130_fd_pr__res_high_po_1p41  l=76.96
+* shunt, 16.2 kohm, sets 4:1
+XRTIP  tap_inp          vss              vss          sky130_fd_pr__res_high_po_1p41  l=69.14
+XRTIN  tap_inn          vss              vss          sky130_fd_pr__res_high_po_1p41  l=69.14
+XRTDP  tap_dp           vss              vss          sky130_fd_pr__res_high_po_1p41  l=69.14
+XRTDN  tap_dn           vss              vss          sky130_fd_pr__res_high_po_1p41  l=69.14
+* first node, three 64 fF units, lowest pole
+XCFIP1 first_inp        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFIP2 first_inp        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFIP3 first_inp        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFIN1 first_inn        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFIN2 first_inn        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFIN3 first_inn        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFDP1 first_dp         vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFDP2 first_dp         vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFDP3 first_dp         vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFDN1 first_dn         vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFDN2 first_dn         vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCFDN3 first_dn         vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+* middle node, two units, second pole
+XCMIP1 middle_inp       vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCMIP2 middle_inp       vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCMIN1 middle_inn       vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCMIN2 middle_inn       vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCMDP1 middle_dp        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCMDP2 middle_dp        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCMDN1 middle_dn        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCMDN2 middle_dn        vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+* tap, two units, third pole
+XCTIP1 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCTIP2 tap_inp          vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCTIN1 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCTIN2 tap_inn          vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCTDP1 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCTDP2 tap_dp           vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCTDN1 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
+XCTDN2 tap_dn           vss              sky130_fd_pr__cap_mim_m3_1  w=5.45  l=5.45
 
 * ---------------------------------------------------------------------------
 * Clock buffer

@@ -219,6 +219,37 @@ the corner named.
    own metal1 columns, 5.7 fF from drain to latch node, and the 33 um
    latch tracks are the next candidates).
 
+4.14 Three-section input networks
+   Two RC sections left the 870 MHz product only 35.0 dB under the tone at
+   the taps at ff_hot, so it moved the sampled IM3 line by up to 1.27 dB
+   over the LO-to-clock phase. Three sections with their MIM units split
+   3, 2 and 2 reject it 12.8 to 17.5 dB deeper at every corner, and the
+   dither settles faster. The MIM generator leaves a metal4 stub 1.0 um
+   beyond each end plate of a group, so groups at the unit pitch would
+   have shorted neighbouring nodes; the groups stand 1.2 um further apart
+   than the units within a group.
+
+4.15 Input networks at half the load
+   The networks' current through the TIA's output stage cost 0.64 dB of
+   IIP3 at ff_hot (12.67 dBm without a sampler, 12.10 dBm with the
+   comparator stopped, 12.03 dBm clocked). The stage's distortion grows
+   with the cube of its output current, and the networks added about 3.7%
+   to it. Doubling every network resistor gave 12.36 dBm stopped. The
+   series sections are now 12.0, 18.0 and 18.0 kohm (9.0 kohm on chip on
+   the dither side) with a 16.2 kohm shunt, and the MIM units are 5.45 um
+   squares, so the poles and the 4:1 division stay. On the schematic at
+   ss_cold the dither settles in 38.7 ns, the decision takes 3.99 ns and
+   two mismatch samples give 0.15 to 0.16 LSB of INL.
+
+4.16 Kickback on the lighter taps
+   The StrongARM couples the same charge into the taps as before, but each
+   tap now holds less capacitance, so the extracted offset at ss_cold rose
+   from +7.9 mV to +26.4 mV and the extracted decision at 1 mV from
+   5.50 ns to 5.76 ns, against 3.99 ns on the schematic. The largest
+   asymmetries are tail_dither to tap_inn (0.50 fF against 0.056 fF to
+   tap_inp) and tail_if to tap_inn (0.73 fF against 0.58 fF to tap_inp).
+   Not repaired yet; the offset is within the headroom row's budget.
+
 5 TIA repairs
 =============
 

@@ -186,7 +186,12 @@ cover it. Figures are in the datasheet, each with the run that made it.
        leaves the IF outside 0.95 A of the dither range, and no row
        compared the offset with the range.
      - high
-     - COMPARATOR_FIX
+     - The comparator takes plain pfet_01v8 pairs of 8 um by 1 um, wide
+       triode tails with a discharge device, wide latch PMOS and
+       integrating capacitors on the shared drains, so a latch offset
+       reaches the IF through a pair gain well above one. The drawn
+       comparator's drain straps and tap tracks couple alike to all four
+       taps.
      - headroom prints headroom_margin_mv, 0.95 A less the IF two-tone
        peak at -20 dBm, the comparator's IF-referred offset and the TIA's
        output offset, held at zero or more by the row dither_headroom in
@@ -198,7 +203,12 @@ cover it. Figures are in the datasheet, each with the run that made it.
        peak load current at -20 dBm, so IIP3 from the self-test level
        extrapolated to about -5 dBm.
      - high
-     - TIA_FIX
+     - The bias is an NMOS gate-source voltage across a kit resistor with
+       its own start-up, which holds the unit current within 2.3% over the
+       corners. The output stage carries about 0.65 mA per side in 27 units,
+       and the start-up pull-down was resized to win against it. The
+       comparator's networks draw a quarter of their former current
+       (finding 12).
      - twotone prints iip3_selftest_dbm and selftest_iip3_delta_db at
        every corner, held within 1 dB by the row selftest_iip3, and the
        row iip3 is judged on the extracted core.
@@ -220,7 +230,12 @@ cover it. Figures are in the datasheet, each with the run that made it.
        sample. The 865.5 MHz product was not measured, and the sampled
        DFT was taken at one LO-to-clock phase.
      - medium
-     - FOLDING_FIX
+     - The folding products are measured at the taps of a stopped
+       comparator, and the sampled DFT there at 16 phases across one LO
+       period, which covers the comparator's own clock edge wherever it
+       falls. Each comparator input network has three RC sections, equal
+       on all four inputs, which reject 870 MHz 13 to 18 dB deeper than
+       two did.
      - folding runs the whole circuit with the comparator stopped and
        prints alias_sum_dbc (870.0 MHz) and alias_third_dbc (865.5 MHz),
        held at -80 dBc or lower by the rows alias_sum and alias_third,
@@ -231,7 +246,9 @@ cover it. Figures are in the datasheet, each with the run that made it.
        high resistors, against 45 ns, with 0.4 ns of margin at ss_cold,
        and neither was listed.
      - medium
-     - DAC_FIX
+     - The comparator's networks put more of their capacitance ahead of
+       the tap, which settles the dither faster at equal rejection of the
+       folding products.
      - dac_settling at every corner, held by dither_settling, and at the
        crossings by ``make crossings``, whose table the datasheet
        records.

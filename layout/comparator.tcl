@@ -115,36 +115,47 @@ cellname delete (UNNAMED)
 snap internal
 drc off
 
-set cell_width  151.0
-set cell_height  80.7
+set cell_width  161.5
+set cell_height 105.7
 
 # ---------------------------------------------------------------------------
 # Floor plan
 # ---------------------------------------------------------------------------
-# resistor stripes, tops aligned at y 61
-set resistor_top      61.0
-set long_length       50.90
+# resistor stripes, tops aligned at y 87.6
+set resistor_top      87.6
+set if_first_length   50.90
 set dither_length     37.87
-set shunt_length      33.96
+set series_length     76.96
+set shunt_length      69.14
 set stripe_pitch      1.89
 
 # resistor generator columns
 set if_first_x        4.0
 set dither_first_x    11.0
-set second_x          19.0
-set shunt_x           28.0
+set series_x          22.8
+set shunt_x           35.6
 
-# capacitor array, one column for each input
-set capacitor_columns {inp 38.5 inn 49.5 dp 60.5 dn 71.5}
-set middle_capacitor_y 10.2
-set tap_capacitor_y    39.8
+# capacitor array, one column for each input, middle group lowest, tap highest
+set capacitor_columns  {inp 46.0 inn 58.0 dp 70.0 dn 82.0}
+set unit_side          5.45
+set unit_pitch         [expr {$unit_side + 1.6}]
+set plate_reach        [expr {$unit_side / 2.0 + 0.2}]
+set plate_right        [expr {$unit_side / 2.0 + 0.93}]
+set middle_capacitor_y [expr {5.55 + $unit_pitch}]
+set first_capacitor_y  [expr {$middle_capacitor_y + 2.5 * $unit_pitch + 1.2}]
+set tap_capacitor_y    [expr {$first_capacitor_y + 2.5 * $unit_pitch + 1.2}]
 
 # StrongARM and logic, relative to the pair's centre
-set core_x            93.0
-set core_y            68.5
+set core_x            103.5
+set core_y             93.5
 
-# middle and tap tracks, m2
+# Middle tracks run along the bottom and first-node tracks across the
+# middle of the stripes, through the first group's middle plate, since
+# the stripes now fill the height that the first tracks had above them.
 set middle_track {inp 2.6 inn 3.2 dp 3.8 dn 4.4}
+set first_track  [dict create \
+    inp [expr {$first_capacitor_y - 1.2}] inn [expr {$first_capacitor_y - 0.6}] \
+    dp  $first_capacitor_y                dn  [expr {$first_capacitor_y + 0.6}]]
 set tap_track    [dict create \
     inp [expr {$core_y + 3.8}] dn [expr {$core_y + 3.0}] \
     inn [expr {$core_y - 3.0}] dp [expr {$core_y - 3.8}]]
@@ -159,21 +170,23 @@ rect metal2 0 [expr {$cell_height - 2.0}] $cell_width $cell_height
 # ---------------------------------------------------------------------------
 # Input network resistors
 # ---------------------------------------------------------------------------
-# Four generator cells hold the twelve stripes: first halves of the IF
-# inputs, first halves of the dither inputs, all second halves, all shunts.
-# Tops are aligned, so each stripe's centre follows from its length.
+# Four generator cells hold the sixteen stripes: first sections of the IF
+# inputs, first sections of the dither inputs, all second and third
+# sections side by side, all shunts. Tops are aligned, so each stripe's
+# centre follows from its length. First sections are fed at the bottom,
+# so that the first node joins two tops and the middle node two bottoms.
 proc stripe_centre {length} {
     global resistor_top
     return [expr {$resistor_top - 1.0 - $length / 2.0}]
 }
 
 at_origin 0 0
-place if_first sky130_fd_pr__res_high_po_1p41 $if_first_x [stripe_centre $long_length] "" \
-    [list l $long_length nx 2 guard 1 viagb 100]
+place if_first sky130_fd_pr__res_high_po_1p41 $if_first_x [stripe_centre $if_first_length] "" \
+    [list l $if_first_length nx 2 guard 1 viagb 100]
 place dither_first sky130_fd_pr__res_high_po_1p41 $dither_first_x [stripe_centre $dither_length] "" \
     [list l $dither_length nx 2 guard 1 viagb 100]
-place second sky130_fd_pr__res_high_po_1p41 $second_x [stripe_centre $long_length] "" \
-    [list l $long_length nx 4 guard 1 viagb 100]
+place series sky130_fd_pr__res_high_po_1p41 $series_x [stripe_centre $series_length] "" \
+    [list l $series_length nx 8 guard 1 viagb 100]
 place shunt sky130_fd_pr__res_high_po_1p41 $shunt_x [stripe_centre $shunt_length] "" \
     [list l $shunt_length nx 4 guard 1 viagb 100]
 
@@ -188,16 +201,24 @@ proc bottom_pad {length} {
 proc ring_bottom {length} {
     return [expr {[stripe_centre $length] - $length / 2.0 - 2.645}]
 }
+# ring tie beyond the last stripe, on the 0.05 um grid
+proc ring_tie {centre count} {
+    global stripe_pitch
+    set offset [expr {($count - 1) * $stripe_pitch / 2.0 + 1.06}]
+    return [expr {$centre + round($offset * 20.0) / 20.0}]
+}
 
 set stripe [dict create]
 dict set stripe first_inp  [stripe_x $if_first_x 2 0]
 dict set stripe first_inn  [stripe_x $if_first_x 2 1]
 dict set stripe first_dp   [stripe_x $dither_first_x 2 0]
 dict set stripe first_dn   [stripe_x $dither_first_x 2 1]
-dict set stripe second_inp [stripe_x $second_x 4 0]
-dict set stripe second_inn [stripe_x $second_x 4 1]
-dict set stripe second_dp  [stripe_x $second_x 4 2]
-dict set stripe second_dn  [stripe_x $second_x 4 3]
+set index 0
+foreach input {inp inn dp dn} {
+    dict set stripe second_$input [stripe_x $series_x 8 $index]
+    dict set stripe third_$input  [stripe_x $series_x 8 [expr {$index + 1}]]
+    incr index 2
+}
 dict set stripe shunt_inp  [stripe_x $shunt_x 4 0]
 dict set stripe shunt_inn  [stripe_x $shunt_x 4 1]
 dict set stripe shunt_dp   [stripe_x $shunt_x 4 2]
@@ -210,7 +231,9 @@ foreach input {inp inn dp dn} {
 }
 
 # ring ties to the vss rail
-foreach {x length} [list 6.0 $long_length 13.0 $dither_length 22.9 $long_length 31.9 $shunt_length] {
+foreach {centre count length} [list $if_first_x 2 $if_first_length $dither_first_x 2 $dither_length \
+                                    $series_x 8 $series_length $shunt_x 4 $shunt_length] {
+    set x [ring_tie $centre $count]
     set y [ring_bottom $length]
     stack $x [expr {$y + 0.45}]
     vertical metal3 $x [expr {$y + 0.9}] 1.0
@@ -220,33 +243,59 @@ foreach {x length} [list 6.0 $long_length 13.0 $dither_length 22.9 $long_length 
 # ---------------------------------------------------------------------------
 # Input network capacitors
 # ---------------------------------------------------------------------------
-# Each input has one unit at its middle node and five at its tap, all
-# 7.7 um squares, so the four inputs match unit for unit.
+# Each input has two units at its middle node, three at its first node and
+# two at its tap, all 5.45 um squares, so the four inputs match unit for
+# unit. The groups stand 1.2 um further apart than the units of a group,
+# since the m4 stubs that the generator leaves beyond each end plate would
+# otherwise touch across the gap.
 foreach {input x} $capacitor_columns {
     place middle_capacitor_$input sky130_fd_pr__cap_mim_m3_1 $x $middle_capacitor_y "" \
-        [list w 7.7 l 7.7 nx 1 ny 1]
+        [list w $unit_side l $unit_side nx 1 ny 2]
+    place first_capacitor_$input sky130_fd_pr__cap_mim_m3_1 $x $first_capacitor_y "" \
+        [list w $unit_side l $unit_side nx 1 ny 3]
     place tap_capacitor_$input sky130_fd_pr__cap_mim_m3_1 $x $tap_capacitor_y "" \
-        [list w 7.7 l 7.7 nx 1 ny 5]
+        [list w $unit_side l $unit_side nx 1 ny 2]
+
+    # group edges on m3, stub ends on m4
+    set middle_stub [expr {$middle_capacitor_y - $unit_pitch}]
+    set tap_stub    [expr {$tap_capacitor_y + $unit_pitch}]
+    set middle_edge [expr {$middle_capacitor_y + $unit_pitch / 2.0 + $plate_reach}]
+    set first_edge  [expr {$unit_pitch + $plate_reach}]
+    set tap_edge    [expr {$tap_capacitor_y - $unit_pitch / 2.0 - $plate_reach}]
 
     # bottom plates joined and taken to the vss rail
-    rect metal3 [expr {$x + 1.0}] [expr {$middle_capacitor_y + 4.0}] \
-                [expr {$x + 4.78}] [expr {$tap_capacitor_y - 22.6}]
-    vertical metal3 [expr {$x + 2.5}] [expr {$middle_capacitor_y - 4.0}] 1.0
+    rect metal3 [expr {$x + 1.0}] [expr {$middle_edge - 0.15}] \
+                [expr {$x + $plate_right}] [expr {$first_capacitor_y - $first_edge + 0.15}]
+    rect metal3 [expr {$x + 1.0}] [expr {$first_capacitor_y + $first_edge - 0.15}] \
+                [expr {$x + $plate_right}] [expr {$tap_edge + 0.15}]
+    vertical metal3 [expr {$x + 2.5}] [expr {$middle_stub + 0.65}] 1.0
     via 2 [expr {$x + 2.5}] 1.0
 
     # Keep via3 landings 1.34 um from the plates, which is the spacing
     # that Magic's deck asks of metal3 not joined to a bottom plate.
     # middle plate down to its track
     set neck [expr {$x - 0.73}]
-    rect metal4 [expr {$x - 0.99}] [expr {$middle_capacitor_y - 3.6}] \
-                [expr {$x - 0.47}] [expr {$middle_capacitor_y - 5.65}]
-    via 3 $neck [expr {$middle_capacitor_y - 5.4}]
+    rect metal4 [expr {$x - 0.99}] [expr {$middle_stub + 1.05}] \
+                [expr {$x - 0.47}] [expr {$middle_stub - 1.0}]
+    via 3 $neck [expr {$middle_stub - 0.75}]
     set track [dict get $middle_track $input]
-    vertical metal3 $neck [expr {$middle_capacitor_y - 5.4}] $track
+    vertical metal3 $neck [expr {$middle_stub - 0.75}] $track
     via 2 $neck $track
 
+    # First plate out to the left on m4, between the columns, and down
+    # onto its track there, since the groups above and below leave it no
+    # way up or down on m3.
+    set track  [dict get $first_track $input]
+    set island [expr {$x - 6.4}]
+    rect metal4 [expr {$x - $unit_side / 2.0 - 0.25}] [expr {$track - 0.3}] $island [expr {$track + 0.3}]
+    via 3 $island $track
+    via 2 $island $track
+    # Widen the island's m3, since the two via pads alone fall short of its
+    # minimum area.
+    rect metal3 [expr {$island - 0.25}] [expr {$track - 0.3}] [expr {$island + 0.25}] [expr {$track + 0.3}]
+
     # tap plate up to its track
-    set top [expr {$tap_capacitor_y + 23.2}]
+    set top [expr {$tap_stub - 0.05}]
     rect metal4 [expr {$x - 0.99}] [expr {$top - 0.1}] [expr {$x - 0.47}] [expr {$top + 1.05}]
     via 3 $neck [expr {$top + 0.85}]
     set track [dict get $tap_track $input]
@@ -257,25 +306,37 @@ foreach {input x} $capacitor_columns {
 # ---------------------------------------------------------------------------
 # Network wiring
 # ---------------------------------------------------------------------------
-# middle nodes, first and second halves down to the middle tracks
+# middle nodes, second and third bottoms down to the middle tracks
 foreach input {inp inn dp dn} {
     set track [dict get $middle_track $input]
-    foreach {part length} [list first [expr {$input in {dp dn} ? $dither_length : $long_length}] \
-                               second $long_length] {
+    foreach part {second third} {
         set x [dict get $stripe ${part}_$input]
-        set y [bottom_pad $length]
+        set y [bottom_pad $series_length]
         stack $x $y
         vertical metal3 $x [expr {$y + 0.45}] $track
         via 2 $x $track
     }
     set capacitor_x [expr {[dict get $capacitor_columns $input] - 0.73}]
-    horizontal metal2 $track [dict get $stripe first_$input] $capacitor_x
+    horizontal metal2 $track [dict get $stripe second_$input] $capacitor_x
 }
 
-# taps, second halves and shunts up to the tap tracks
+# first nodes, first and second tops down to the first-node tracks
+foreach input {inp inn dp dn} {
+    set track [dict get $first_track $input]
+    foreach part {first second} {
+        set x [dict get $stripe ${part}_$input]
+        stack $x [expr {$resistor_top + 0.05}]
+        vertical metal3 $x [expr {$resistor_top + 0.5}] $track
+        via 2 $x $track
+    }
+    set island [expr {[dict get $capacitor_columns $input] - 6.4}]
+    horizontal metal2 $track [dict get $stripe first_$input] $island
+}
+
+# taps, third sections and shunts up to the tap tracks
 foreach input {inp inn dp dn} {
     set track [dict get $tap_track $input]
-    foreach part {second shunt} {
+    foreach part {third shunt} {
         set x [dict get $stripe ${part}_$input]
         stack $x [expr {$resistor_top + 0.05}]
         vertical metal3 $x [expr {$resistor_top + 0.5}] $track
@@ -283,30 +344,34 @@ foreach input {inp inn dp dn} {
     }
 }
 
-# IF inputs from the left edge
+# IF inputs from the left edge, onto the first sections' bottoms
+set y [bottom_pad $if_first_length]
 set x [dict get $stripe first_inp]
-horizontal metal2 $resistor_top 0.19 $x
-via 1 $x $resistor_top
-pin inp metal2 0.3 $resistor_top 1
+horizontal metal2 $y 0.19 $x
+via 1 $x $y
+pin inp metal2 0.3 $y 1
 set x [dict get $stripe first_inn]
-horizontal metal2 67.0 0.19 $x
-vertical metal2 $x 67.0 [expr {$resistor_top + 0.3}]
-via 1 $x [expr {$resistor_top + 0.3}]
-pin inn metal2 0.3 67.0 2
+set feed [expr {$y - 1.5}]
+horizontal metal2 $feed 0.19 $x
+vertical metal2 $x $feed $y
+via 1 $x $y
+pin inn metal2 0.3 $feed 2
 
-# dither inputs from the bottom edge
+# dither inputs from the bottom edge, onto the first sections' bottoms
+set y [bottom_pad $dither_length]
 set x [dict get $stripe first_dp]
-vertical metal3 7.0 0.21 $resistor_top
-via 2 7.0 $resistor_top
-horizontal metal2 $resistor_top 7.0 $x
-via 1 $x $resistor_top
+vertical metal3 7.0 0.21 $y
+via 2 7.0 $y
+horizontal metal2 $y 7.0 $x
+via 1 $x $y
 pin dp metal3 7.0 0.3 3
 set x [dict get $stripe first_dn]
-vertical metal3 7.9 0.21 63.0
-via 2 7.9 63.0
-horizontal metal2 63.0 7.9 $x
-vertical metal2 $x 63.0 [expr {$resistor_top + 0.3}]
-via 1 $x [expr {$resistor_top + 0.3}]
+set feed [expr {$y - 1.5}]
+vertical metal3 7.9 0.21 $feed
+via 2 7.9 $feed
+horizontal metal2 $feed 7.9 $x
+vertical metal2 $x $feed $y
+via 1 $x $y
 pin dn metal3 7.9 0.3 4
 
 # ---------------------------------------------------------------------------
@@ -395,7 +460,7 @@ foreach {input finger} {inp 0 dn 2 inn 3 dp 1} {
     set y [expr {[dict get $tap_track $input] - $core_y}]
     set x [pair_finger $finger]
     via 1 $x $y
-    horizontal metal2 $y $x [expr {[dict get $stripe second_$input] - $core_x}]
+    horizontal metal2 $y $x [expr {[dict get $stripe third_$input] - $core_x}]
 }
 # The tap tracks pass over latch_p, whose sources are drain_inp, on their
 # way out. Carry all four out over latch_n too, and the drain_inn drop up
@@ -686,7 +751,7 @@ pin vss metal2 1.0 1.0 8
 
 # probed nets, labelled on their tracks
 foreach input {inp inn dp dn} {
-    pin tap_$input metal2 77.0 [dict get $tap_track $input]
+    pin tap_$input metal2 [expr {$core_x - 16.0}] [dict get $tap_track $input]
 }
 pin clock_inverse metal2 [expr {$core_x + 16.0}] [expr {$core_y + $clock_track}]
 
