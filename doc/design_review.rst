@@ -207,7 +207,7 @@ cover it. Figures are in the datasheet, each with the run that made it.
        its own start-up, which holds the unit current within 2.3% over the
        corners. The output stage carries about 0.65 mA per side in 27 units,
        and the start-up pull-down was resized to win against it. The
-       comparator's networks draw a quarter of their former current
+       comparator's networks draw about a sixth of their former current
        (finding 12).
      - twotone prints iip3_selftest_dbm and selftest_iip3_delta_db at
        every corner, held within 1 dB by the row selftest_iip3, and the
@@ -223,7 +223,8 @@ cover it. Figures are in the datasheet, each with the run that made it.
        signoff supplies. The network draws less current (finding 11).
      - twotone prints sampler_iip3_loss_db, IIP3 without the sampler less
        IIP3 with it clocked, on the schematic at every corner, held by
-       the locked row sampler_iip3_loss.
+       the locked row sampler_iip3_loss. The networks were made lighter
+       twice to hold it at ff_hot (design notes 4.8 and 4.15).
    * - 13
      - The folding figure was a continuous DFT of the clocked taps, so it
        counted decision-dependent kickback that has decayed by the next
