@@ -4,32 +4,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
+source [file join $root tests harness.tcl]
 
-set failures 0
-set passes 0
 set pi [expr {acos(-1.0)}]
-
-proc check {name condition} {
-    global failures passes
-    if {$condition} {
-        incr passes
-        puts "pass  $name"
-    } else {
-        incr failures
-        puts "FAIL  $name"
-    }
-}
-
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance}]
-}
-
-proc fails_with {script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        return [string match $pattern $message]
-    }
-    return 0
-}
 
 # ---------------------------------------------------------------------------
 # Coherent DFT
@@ -229,5 +206,4 @@ check "short level file exits non-zero" [expr {$status != 0 && [string match "*n
 set status [catch {exec tclsh [file join $root lib measure.tcl] dnl [file join $cases absent.txt]} message]
 check "missing level file exits non-zero" [expr {$status != 0 && [string match "*does not exist*" $message]}]
 
-puts "measure tests: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+finish measure

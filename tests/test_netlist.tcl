@@ -4,28 +4,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib netlist.tcl]
+source [file join $root tests harness.tcl]
 set cases [file join $root tests cases]
-
-set failures 0
-set passes 0
-
-proc check {name condition} {
-    global failures passes
-    if {$condition} {
-        incr passes
-        puts "pass  $name"
-    } else {
-        incr failures
-        puts "FAIL  $name"
-    }
-}
-
-proc fails_with {script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        return [string match $pattern $message]
-    }
-    return 0
-}
 
 # ---------------------------------------------------------------------------
 # Flattening
@@ -76,5 +56,4 @@ set short [netlist::logical_lines [netlist::load [file join $cases port_mismatch
 check "node count mismatch fails"       [fails_with {netlist::flatten $short core} "*3 nodes for the 4 ports*"]
 check "unterminated subcircuit fails"   [fails_with {netlist::subcircuit {".subckt core a b" "R1 a b 1"} core} "*no .ends*"]
 
-puts "netlist tests: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+finish netlist
