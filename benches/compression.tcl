@@ -5,6 +5,7 @@
 set root [pwd]
 source [file join $root lib measure.tcl]
 source [file join $root lib bench.tcl]
+source [file join $root lib circuit.tcl]
 
 if {[catch {bench::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}} message]} {
     puts stderr "compression: $message"
@@ -46,6 +47,7 @@ foreach level $levels_dbm {
 # Deck
 # ---------------------------------------------------------------------------
 set top [bench::top_level [file join $root cells bhavi.spice]]
+set stopped [circuit::stopped_sampler]
 set leg_ohm [expr {$source_ohm / 2.0}]
 set lo_width [expr {$lo_period_s / 2.0 - $edge_s}]
 cd $dir
@@ -69,18 +71,7 @@ CBN  block_n rfn 1n
 VLO  lo_source 0 pulse(0 $vdd 0 $edge_s $edge_s $lo_width $lo_period_s)
 RLO  lo_source lo 50
 
-* ---------------------------------------------------------------------------
-* Sampler stopped, dither at mid-scale
-* ---------------------------------------------------------------------------
-RCK  0 clk 50
-RD7  vdd dither7 100
-RD6  0 dither6 100
-RD5  0 dither5 100
-RD4  0 dither4 100
-RD3  0 dither3 100
-RD2  0 dither2 100
-RD1  0 dither1 100
-RD0  0 dither0 100
+$stopped
 
 XDUT rfp rfn lo clk dither7 dither6 dither5 dither4 dither3 dither2 dither1 dither0
 +    ifp ifn bit vdd 0 bhavi
