@@ -385,3 +385,10 @@ the corner named.
    (3998.5 ohm, 8049.1 ohm and 5123 ohm at tt). The noise bench maps them
    to the generic model all the same, so its figure holds on either kind
    of kit, and it still fails unless Rf shows noise.
+
+7.6 Results lost to destroy in the headroom deck
+   The first headroom deck computed the dither levels and the search's
+   end point with ``let`` after each analysis and then freed the analysis
+   with ``destroy``, which removed those vectors with it, so every figure
+   came out empty. The results are now declared in the constant plot
+   before the first analysis and written into by index.
