@@ -16,10 +16,10 @@ set netlist $env(SIGNOFF_NETLIST)
 # ---------------------------------------------------------------------------
 # Core copy with noisy resistors
 # ---------------------------------------------------------------------------
-# The fixed-width res_high_po subcircuits that the schematic and the
-# extraction both use make no noise in .noise. This copy maps each to the
-# generic model of the same width and length, which does, so every figure
-# below includes the poly resistors' thermal noise. The core is flattened
+# Where a kit makes the fixed-width res_high_po subcircuits behavioural,
+# they make no noise in .noise. This copy maps each to the generic model of
+# the same width and length, so every figure below includes the poly
+# resistors' thermal noise on any kit. The core is flattened
 # the way the extraction names its nets, and its devices are grouped by
 # the nets they join.
 if {[catch {
@@ -66,46 +66,35 @@ if {[catch {
     exit 1
 }
 
-# Sum of squared noise contributions of a group, as an ngspice expression;
-# a poly resistor is its head and body, a MOS its inner model
-proc contributions {names kind} {
-    set terms {}
-    foreach name $names {
-        switch -- $kind {
-            resistor {
-                lappend terms "onoise_r.xcore.$name.rbody^2" "onoise_r.xcore.$name.rhead^2"
-            }
-            generic {
-                lappend terms "onoise_r.xcore.$name.rsky130_fd_pr__res_generic_po^2"
-            }
-            mos {
-                lappend terms "onoise.m.xcore.$name.msky130_fd_pr__nfet_01v8_lvt^2"
-            }
-        }
-    }
-    return [join $terms " + "]
-}
-
-# Resistors of a group by their model
-proc resistor_terms {body names} {
+# Squared noise contributions of a group's devices, as an ngspice sum; a
+# high-po resistor is its head and body, a generic one its own element, a
+# MOS its inner model
+proc contributions {body names} {
     set terms {}
     foreach line $body {
         set device [netlist::device $line]
-        if {[dict size $device] && [lsearch -exact $names [string tolower [dict get $device name]]] >= 0} {
-            if {[string match *generic* [dict get $device model]]} {
-                lappend terms [contributions [list [string tolower [dict get $device name]]] generic]
-            } else {
-                lappend terms [contributions [list [string tolower [dict get $device name]]] resistor]
-            }
+        if {![dict size $device]} {
+            continue
+        }
+        set name [string tolower [dict get $device name]]
+        if {[lsearch -exact $names $name] < 0} {
+            continue
+        }
+        if {[netlist::kind $device] eq "mos"} {
+            lappend terms "onoise.m.xcore.$name.msky130_fd_pr__nfet_01v8_lvt^2"
+        } elseif {[string match *generic* [dict get $device model]]} {
+            lappend terms "onoise_r.xcore.$name.rsky130_fd_pr__res_generic_po^2"
+        } else {
+            lappend terms "onoise_r.xcore.$name.rbody^2" "onoise_r.xcore.$name.rhead^2"
         }
     }
     return [join $terms " + "]
 }
 
-set rin_noise  [resistor_terms $body [dict get $groups rin]]
-set rf_noise   [resistor_terms $body [dict get $groups rf]]
-set load_noise [resistor_terms $body [dict get $groups load]]
-set quad_noise [contributions [dict get $groups quad] mos]
+set rin_noise  [contributions $body [dict get $groups rin]]
+set rf_noise   [contributions $body [dict get $groups rf]]
+set load_noise [contributions $body [dict get $groups load]]
+set quad_noise [contributions $body [dict get $groups quad]]
 if {$load_noise eq ""} {
     set load_noise 0
 }
