@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 LOGIC    := build/logic
 
-.PHONY: all twotone logic layout test test-measure signoff corners crossings clean
+.PHONY: all twotone logic layout model test test-measure test-host signoff corners crossings clean
 
 # ---------------------------------------------------------------------------
 # Whole circuit at typical
@@ -23,8 +23,11 @@ twotone: logic layout
 # checks the sources with Verilator ahead of any simulation.
 logic: $(LOGIC)/bhavi_cosim.so
 
+# Lint and a synthesis that must infer no latch come before the build.
 $(LOGIC)/bhavi_cosim.so: rtl/bhavi_cosim.v rtl/dither_lfsr.sv rtl/selftest.sv
 	rm -rf $(LOGIC) && mkdir -p $(LOGIC)
+	verilator --lint-only -Wall $^
+	yosys -q -p 'read_slang rtl/dither_lfsr.sv rtl/selftest.sv; synth -top selftest; check -assert; select -assert-none t:$$_DLATCH* t:$$_DLATCHSR_* t:$$_SR_*'
 	cd $(LOGIC) && ngspice vlnggen $(addprefix ../../,$^) > vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
 	test -f $@
@@ -47,11 +50,14 @@ layout:
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: test-measure logic layout signoff
+test: test-measure test-host logic layout signoff
 
 test-measure:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_netlist.tcl
+
+test-host:
+	python3 tests/test_estimate.py
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -66,6 +72,12 @@ corners: logic layout
 	    signoff sim signoff/bhavi.toml twotone --corner $$corner \
 	        --out build/signoff/twotone.$$corner || exit 1; \
 	done
+
+# One full model record at a corner with the block runs it needs, and
+# the host's reading; MODEL_ARGUMENTS sets the model's plusargs.
+model: layout
+	signoff sim signoff/model/model.toml model_record --corner $(CORNER) \
+	    --out build/model/$(CORNER)
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges; the datasheet records the table that it prints.

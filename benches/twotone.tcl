@@ -63,11 +63,12 @@ set clocked_vectors [list \
     internal   "v($internal)" \
     supply     "-i(VDD)" \
     clock      "v(clk)" \
-    decided    "v(decision)"]
+    streamed   "v(stream_data)" \
+    valid      "v(stream_valid)"]
 foreach code $codes {
     lappend clocked_vectors $code "v($code)"
 }
-set clocked_saves "rfp rfn ifp ifn $tap_p $tap_n $tap_dp $tap_dn $internal i(VDD) clk decision $codes"
+set clocked_saves "rfp rfn ifp ifn $tap_p $tap_n $tap_dp $tap_dn $internal i(VDD) clk stream_data stream_valid $codes"
 set if_vectors [list rf "v(rfp) - v(rfn)" if "v(ifp) - v(ifn)"]
 
 set decks [dict create]
@@ -142,9 +143,14 @@ if {[catch {
     set attenuation [expr {$tap_tone_v / $if_tone_v}]
     set power_mw [expr {1e3 * $vdd * [bench::mean $main_record(supply)]}]
 
-    # decisions at each rising clock edge
+    # Decisions at each rising clock edge. The start at the first falling
+    # edge reloads the seed, so the code of the second decision repeats
+    # that of the first; the first is taken before the record opens, and
+    # every later one must be streamed.
     set rises [measure::crossings $main clock $half rise]
-    set predicted [measure::lfsr_codes $seed [llength $rises] $circuit::lfsr_steps]
+    set predicted [concat [expr {$seed & 0xFF}] \
+        [measure::lfsr_codes $seed [expr {[llength $rises] - 1}] $circuit::lfsr_steps]]
+    set stream_errors 0
     set stop_s [expr {$settle_s + $window_s}]
     set decisions {}
     set code_errors 0
@@ -161,11 +167,14 @@ if {[catch {
         if {$code != [lindex $predicted $index]} {
             incr code_errors
         }
+        if {([measure::value_at $main valid $read_at] > $half) != ($index > 0)} {
+            incr stream_errors
+        }
         lappend decisions [dict create \
             if_v     [measure::value_at $main tap_if $rise] \
             dither_v [measure::value_at $main tap_dither $rise] \
             code     [lindex $predicted $index] \
-            bit      [expr {[measure::value_at $main decided $read_at] > $half}]]
+            bit      [expr {[measure::value_at $main streamed $read_at] > $half}]]
         incr index
     }
     # The comparator's offset is untrimmed, so each decision is judged
@@ -177,7 +186,7 @@ if {[catch {
         lappend judged $decision
     }
     set verdict [measure::sampler_errors $judged [expr {$guard_v * $attenuation}]]
-    set sampler_errors [expr {[dict get $verdict total] + $code_errors}]
+    set sampler_errors [expr {[dict get $verdict total] + $code_errors + $stream_errors}]
 
     # delay from the clock pin to the comparator's own clock edge, which
     # starts the evaluation
@@ -208,6 +217,7 @@ puts [format "sampler_errors = %d"                $sampler_errors]
 puts [format "sampler_wrong_bits = %d"            [dict get $verdict bits]]
 puts [format "sampler_wrong_levels = %d"          [dict get $verdict levels]]
 puts [format "sampler_wrong_codes = %d"           $code_errors]
+puts [format "sampler_stream_errors = %d"         $stream_errors]
 puts [format "decisions = %d"                     [llength $decisions]]
 puts [format "sampler_offset_mv = %.2f"           [expr {1e3 * $threshold_v / $attenuation}]]
 puts [format "internal_clock_delay_ns = %.3f"     $clock_delay_ns]

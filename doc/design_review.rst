@@ -37,8 +37,8 @@ would have broken a budget, and low where it touches a stretch row.
      - twotone prints alias_dbc and sampled_im3_delta_db at every corner,
        held by the rows alias_suppression and sampled_im3_agreement. A
        second pole at each comparator input was needed to meet both at
-       ff_hot. The model's record at 17 MHz less 1 ppm comes with the
-       model (pending ``model``).
+       ff_hot. The model's record runs at 17 MHz less 2.7 ppm in
+       model_im3 and less 1 ppm by default.
    * - 2
      - Kickback of 2 to 4 fC lands behind the DAC's kilohms on the dither
        pair and behind the TIA's low impedance on the IF pair, so the
@@ -64,16 +64,19 @@ would have broken a budget, and low where it touches a stretch row.
      - high
      - Unit mismatch at most 0.1% (large units), dither full scale above
        the two-tone peak.
-     - The model's mismatch samples come with the model (pending
-       ``model``).
+     - model_im3 takes the DAC's 256 static levels and the clocked
+       threshold table from its own block runs in five mismatch samples
+       at every corner, and the row model_im3_agreement holds each of the
+       15 records within 2 dB.
    * - 5
      - The sampled IF repeats every 34 samples, so the 8-bit staircase
        lands on the IM3 bins and reads the 3.0 MHz product 2.6 dB low.
      - medium
      - The model's record runs at 17 MHz less 1 ppm, so the sampling
        phase slides across the IF period.
-     - Pending ``model``, which prints the error at three comparator
-       noise levels.
+     - model_im3 runs its record at 17 MHz less 2.7 ppm and prints the
+       error at comparator noise 0 and 0.3 LSB and at the .noise
+       estimate, each bounded by the budget (finding 19).
    * - 6
      - At 0.6 mW the ladder settles in about 51 ns, so the dither is off
        its code at the decision.
@@ -88,7 +91,8 @@ would have broken a budget, and low where it touches a stretch row.
        one thread.
      - medium
      - Short model runs and the benches spread over the cores by signoff.
-     - The CI log's signoff time, recorded in the README.
+     - The CI log's signoff time, recorded in the README with the time
+       of each model run.
    * - 8
      - The op-amp's noise gain of about 9.8 makes a first stage sized for
        bandwidth alone give a DSB noise figure near 14.7 dB.
@@ -149,17 +153,18 @@ shortest bench that shows it, and the table below gives the result.
      - high
      - The host estimates both tone frequencies and phases from the record
        and evaluates the products at the derived frequencies.
-     - Not built yet. The model and the host estimate are pending
-       (``model``), and model_im3 will be run with off-bin clock and RF
-       offsets.
+     - model_im3 runs with the clock 2.7 ppm low (91.8 bins of the full
+       record) and the RF tones 1.37 kHz and -2.11 kHz off their nominal
+       frequencies. The host's tests read tones off the bin grid.
    * - 4
      - With gain at 18.5 dB and the supply at 1.62 V, the two-tone peak at
        -20 dBm exceeds a dither full scale of 0.8 V.
      - high
      - Dither full scale sized for 18.5 dB gain at 1.62 V with the
        comparator offset, 1.05 V differential at 1.8 V and 0.944 V at
-       1.62 V. The recomputed one-bit budget and the resistor and supply
-       crossing in model_im3 come with the model (pending ``model_im3``).
+       1.62 V. model_im3 runs a record with the gain set to 20 dB, the top
+       of its range, at ss_cold (1.62 V, high resistors), held by the row
+       model_im3_gain_top.
      - dac_static prints full_scale_v, held by the row dither_full_scale
        at 0.90 V or more at every corner.
 
@@ -276,4 +281,76 @@ cover it. Figures are in the datasheet, each with the run that made it.
      - high
      - The model's conversion gain and port impedance come from block
        runs of the quad with its real load.
-     - Pending ``model_gain``, which comes with the channel model.
+     - model_gain takes the port impedance and conversion gain from a
+       run of the quad driven by the LO buffer and loaded by the TIA and
+       the stopped comparator, and compares the model's gain with a
+       clocked single-tone run of the whole chain at every corner, held
+       by model_gain_agreement.
+
+4 Review of the plan for the model, the controller and the layout
+==================================================================
+
+One reader who had no part in the plan read its model, controller and
+layout sections against the specification and worked the cases below with
+full-length numpy records. The table gives each finding with the fix taken
+and the bench and row that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - At -20 dBm each tone sits at 0.28 to 0.31 A, and the worse of two
+       products read without dither subtraction has 1.0 dB of spread and
+       0.6 dB of bias, so a record misses 2 dB with 5 to 11.5%
+       probability.
+     - high
+     - The host subtracts the known dither, regenerated from the seed that
+       start reloads, and reports the power mean of the two products
+       against the mean tone.
+     - model_im3 over its 15 records, held by model_im3_agreement. The
+       host's tests read a synthetic dithered record with a known cubic
+       term and unequal products in both orders.
+   * - 18
+     - The comparator network's 4:1 attenuation applied to the IF while
+       the thresholds were taken at the IF input put the tone at 0.076 A
+       instead of 0.31 A.
+     - high
+     - The model works in the plane of the IF input and applies the
+       network as its shape normalised to DC.
+     - model_im3 prints the model's tone over the dither's full scale
+       against the transistors' (tap tone over the network's DC gain),
+       held within 5% by the row model_plane.
+   * - 19
+     - With the clock 1 ppm low and no noise the staircase error is -0.12
+       to +0.49 dB, set by tone level and phase, and noise shrinks it, so
+       errors at several noise levels cannot agree with one another.
+     - medium
+     - The staircase is budgeted at 0.5 dB. Tone phases are a seeded
+       parameter, and the noise runs are bounded rather than compared.
+     - model_im3 at ss_cold prints the error at phase sets 2 to 4 and at
+       comparator noise 0 and 0.3 LSB, held within 2 dB by the rows
+       model_im3_phases and model_im3_noise.
+   * - 20
+     - A plain estimate of the bit and analog records took 39 s and
+       2.2 GB, and eight at once would need about 17.6 GB.
+     - medium
+     - The host evaluates the lines in chunks of 2^20 samples in float32
+       with the bits packed, and the noise sweep runs at one corner.
+     - The README records the estimate's time and peak memory on a full
+       record, and the CI time.
+   * - 21
+     - With CORNERS = slow fast the stock flow reads SLOW_LIB_FILES and
+       FAST_LIB_FILES, which the sky130hd platform does not define, so it
+       stops at read_liberty.
+     - high
+     - The flow's configuration sets them to the kit's
+       sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95
+       libraries.
+     - logic_flow prints setup and hold slack at both corners, held by
+       the logic_setup and logic_hold rows.

@@ -82,18 +82,37 @@ proc circuit::build_logic {root} {
 # ---------------------------------------------------------------------------
 # Deck pieces
 # ---------------------------------------------------------------------------
-# Supply, two tones from 50 ohm differential through 1 nF blocks, and the
-# LO from 50 ohm; nodes vdd, rfp, rfn and lo
-proc circuit::sources {vdd tone_dbm} {
+# Supply, tones from 50 ohm differential through 1 nF blocks, and the LO
+# from 50 ohm; nodes vdd, rfp, rfn and lo. The port current flows through
+# VMETER. Both tones unless a list of frequencies is given.
+proc circuit::sources {vdd tone_dbm {frequencies {}}} {
     variable tone_low_hz
     variable tone_high_hz
     variable lo_hz
     variable source_ohm
     variable edge_s
+    if {![llength $frequencies]} {
+        set frequencies [list $tone_low_hz $tone_high_hz]
+    }
     set amplitude [expr {[tone_volts $tone_dbm] / 2.0}]
     set leg_ohm [expr {$source_ohm / 2.0}]
     set lo_period_s [expr {1.0 / $lo_hz}]
     set lo_width [expr {$lo_period_s / 2.0 - $edge_s}]
+
+    # one source a tone in each leg, in series
+    set tones {}
+    set previous_p 0
+    set previous_n 0
+    set index 1
+    foreach hz $frequencies {
+        lappend tones [format "VT%dP tone_p%d %-7s sin(0 %s %s)" $index $index $previous_p $amplitude $hz]
+        lappend tones [format "VT%dN tone_n%d %-7s sin(0 -%s %s)" $index $index $previous_n $amplitude $hz]
+        set previous_p tone_p$index
+        set previous_n tone_n$index
+        incr index
+    }
+    set tones [join $tones \n]
+    set count [llength $frequencies]
     return [subst -nocommands {
 * ---------------------------------------------------------------------------
 * Supply
@@ -101,14 +120,12 @@ proc circuit::sources {vdd tone_dbm} {
 VDD  vdd 0 $vdd
 
 * ---------------------------------------------------------------------------
-* Two tones at $tone_dbm dBm each, 50 ohm differential, DC-blocked
+* $count tone(s) at $tone_dbm dBm each, 50 ohm differential, DC-blocked
 * ---------------------------------------------------------------------------
-VT1P tone_p1 0       sin(0 $amplitude $tone_low_hz)
-VT2P tone_p2 tone_p1 sin(0 $amplitude $tone_high_hz)
-VT1N tone_n1 0       sin(0 -$amplitude $tone_low_hz)
-VT2N tone_n2 tone_n1 sin(0 -$amplitude $tone_high_hz)
-RSP  tone_p2 block_p $leg_ohm
-RSN  tone_n2 block_n $leg_ohm
+$tones
+RSP  $previous_p meter_p $leg_ohm
+VMETER meter_p block_p 0
+RSN  $previous_n block_n $leg_ohm
 CBP  block_p rfp 1n
 CBN  block_n rfn 1n
 
@@ -121,8 +138,8 @@ RLO  lo_source lo 50
 }
 
 # Sample clock from 50 ohm and the controller through d_cosim; nodes clk,
-# dither7 to dither0 and bit, with the controller's own decision and code
-# on decision and code_7 to code_0
+# dither7 to dither0 and bit, with the controller's code on code_7 to
+# code_0 and its stream on stream_data, stream_valid and done
 proc circuit::clocked_sampler {vdd} {
     variable sample_hz
     variable clock_delay_s
@@ -131,6 +148,8 @@ proc circuit::clocked_sampler {vdd} {
     set half [expr {$vdd / 2.0}]
     set period [expr {1.0 / $sample_hz}]
     set clock_width [expr {$clock_high_s - $edge_s}]
+    set start_end [expr {$clock_delay_s + $clock_high_s + $period / 2.0}]
+    set start_fall [expr {$start_end + 0.1e-9}]
     return [subst -nocommands {
 * ---------------------------------------------------------------------------
 * Sample clock from 50 ohm
@@ -144,14 +163,20 @@ RCLK clk_source clk 50
 * Controller through d_cosim
 * ---------------------------------------------------------------------------
 * Reset falls after the start so the asynchronous reset sees an edge.
+* Start is high at the first falling clock edge, so the record opens
+* there and the LFSR reloads its seed.
 VRST reset_n 0 pwl(0 0 0.5n 0 0.6n $vdd 1n $vdd 1.1n 0 2n 0 2.1n $vdd)
-AIN  [reset_n clk bit] [logic_reset_n logic_clk logic_bit] logic_in
+VSTART start 0 pwl(0 0 3n 0 3.1n $vdd $start_end $vdd $start_fall 0)
+AIN  [reset_n clk start bit] [logic_reset_n logic_clk logic_start logic_bit] logic_in
 .model logic_in adc_bridge(in_low=$half in_high=$half rise_delay=10p fall_delay=10p)
-ALOG [logic_reset_n logic_clk logic_bit]
-+    [logic_d7 logic_d6 logic_d5 logic_d4 logic_d3 logic_d2 logic_d1 logic_d0 logic_decision] controller
+ALOG [logic_reset_n logic_clk logic_start logic_bit]
++    [logic_d7 logic_d6 logic_d5 logic_d4 logic_d3 logic_d2 logic_d1 logic_d0
++     logic_stream_data logic_stream_valid logic_done] controller
 .model controller d_cosim simulation="./bhavi_cosim.so"
-AOUT [logic_d7 logic_d6 logic_d5 logic_d4 logic_d3 logic_d2 logic_d1 logic_d0 logic_decision]
-+    [code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 decision] logic_out
+AOUT [logic_d7 logic_d6 logic_d5 logic_d4 logic_d3 logic_d2 logic_d1 logic_d0
++     logic_stream_data logic_stream_valid logic_done]
++    [code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0
++     stream_data stream_valid done] logic_out
 .model logic_out dac_bridge(out_low=0 out_high=$vdd t_rise=$edge_s t_fall=$edge_s)
 RD7  code_7 dither7 100
 RD6  code_6 dither6 100
@@ -193,11 +218,16 @@ XA rfp rfn lo clk dither7 dither6 dither5 dither4 dither3 dither2 dither1 dither
 }
 }
 
-# Transient over settling and window, written as a uniform table
-proc circuit::run_and_write {points file saves vectors} {
-    variable settle_s
-    variable window_s
+# Transient over settling and window, written as a uniform table; the
+# signal plan's settling and window unless others are given
+proc circuit::run_and_write {points file saves vectors {settle_s {}} {window_s {}}} {
     variable largest_step_s
+    if {$settle_s eq {}} {
+        set settle_s $circuit::settle_s
+    }
+    if {$window_s eq {}} {
+        set window_s $circuit::window_s
+    }
     set step_s [expr {$window_s / $points}]
     set stop_s [expr {$settle_s + $window_s}]
     set lets {}

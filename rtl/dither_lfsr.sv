@@ -8,6 +8,7 @@ module dither_lfsr #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       load,
     input  logic       advance,
     output logic [7:0] dither
 );
@@ -18,11 +19,15 @@ module dither_lfsr #(
     // -----------------------------------------------------------------------
     // Leap-forward of x^31 + x^28 + 1
     // -----------------------------------------------------------------------
-    always_comb begin
-        state_next = state;
+    function automatic logic [30:0] leap(logic [30:0] from);
+        logic [30:0] next;
+        next = from;
         for (int step = 0; step < STEPS; step++)
-            state_next = {state_next[29:0], state_next[30] ^ state_next[27]};
-    end
+            next = {next[29:0], next[30] ^ next[27]};
+        return next;
+    endfunction
+
+    assign state_next = leap(state);
 
     // -----------------------------------------------------------------------
     // State, updated on the falling edge
@@ -31,6 +36,8 @@ module dither_lfsr #(
     // so the code changes on the falling edge of the sample clock.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
+            state <= SEED;
+        else if (load)
             state <= SEED;
         else if (advance)
             state <= (state_next == '0) ? SEED : state_next;

@@ -1,0 +1,532 @@
+# ---------------------------------------------------------------------------
+# model.tcl    block runs, parameters and records of the channel model
+# ---------------------------------------------------------------------------
+
+namespace eval model {
+    # -----------------------------------------------------------------------
+    # Block runs
+    # -----------------------------------------------------------------------
+    variable settle_s        0.3e-6
+    variable window_s        0.5e-6
+    variable points          4096
+    variable low_hz          10.0e3
+    variable shaping_hz      2.0e6
+    # drains held at half the latch NMOS threshold for the noise density
+    variable hold_v          0.2
+    variable trigger_v       0.4
+
+    # -----------------------------------------------------------------------
+    # Model sources
+    # -----------------------------------------------------------------------
+    variable sources {
+        model/channel_port.sv
+        model/channel_conversion.sv
+        model/channel_third_order.sv
+        model/channel_shaping.sv
+        model/channel_if.sv
+        model/dither_levels.sv
+        model/comparator_noise.sv
+        model/comparator_decision.sv
+        model/channel.sv
+        rtl/dither_lfsr.sv
+        rtl/selftest.sv
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Deck text from the block benches
+# ---------------------------------------------------------------------------
+# Each pair is an exact line and its replacement; a line that is not
+# found exactly once is an error, so a changed bench cannot be read wrong.
+proc model::rewrite {text pairs} {
+    set lines [split $text \n]
+    foreach {old new} $pairs {
+        set found [lsearch -all -exact $lines $old]
+        if {[llength $found] != 1} {
+            error "expected one line \"$old\", found [llength $found]"
+        }
+        set lines [lreplace $lines $found $found {*}$new]
+    }
+    return [join $lines \n]
+}
+
+proc model::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Lines from the one starting with the first pattern up to, not including,
+# the one starting with the second
+proc model::cut {text first second} {
+    set lines [split $text \n]
+    set start [lsearch -regexp $lines "^[string map {* \\*} $first]"]
+    set end   [lsearch -regexp $lines "^[string map {* \\*} $second]"]
+    if {$start < 0 || $end <= $start} {
+        error "no lines from \"$first\" to \"$second\""
+    }
+    return [join [lreplace $lines $start [expr {$end - 1}]] \n]
+}
+
+# ---------------------------------------------------------------------------
+# Block decks
+# ---------------------------------------------------------------------------
+# The quad in its surroundings, driven by the LO buffer and loaded by the
+# TIA and the stopped comparator's network, with one tone at the port
+proc model::conversion_deck {supplied vdd dbm tap_p tap_n} {
+    variable settle_s
+    variable window_s
+    variable points
+    set vectors [list \
+        rf      "v(rfp) - v(rfn)" \
+        current "i(VMETER)" \
+        if      "v(ifp) - v(ifn)" \
+        tap_if  "v($tap_p) - v($tap_n)"]
+    return [join [list \
+        "* conversion.sp    quad with its TIA load, one tone at $dbm dBm" \
+        $supplied \
+        [circuit::sources $vdd $dbm [list $circuit::tone_low_hz]] \
+        [circuit::stopped_sampler] [circuit::instance] \
+        [circuit::run_and_write $points conversion.txt \
+            "rfp rfn ifp ifn $tap_p $tap_n vmeter#branch" $vectors $settle_s $window_s]] \n]
+}
+
+# The whole chain clocked through the controller, one tone at the port
+proc model::chain_deck {supplied vdd dbm} {
+    variable settle_s
+    variable window_s
+    variable points
+    set vectors [list rf "v(rfp) - v(rfn)" if "v(ifp) - v(ifn)"]
+    return [join [list \
+        "* chain.sp    whole circuit clocked, one tone at $dbm dBm" \
+        $supplied \
+        [circuit::sources $vdd $dbm [list $circuit::tone_low_hz]] \
+        [circuit::clocked_sampler $vdd] [circuit::instance] \
+        [circuit::run_and_write $points chain.txt "rfp rfn ifp ifn" $vectors $settle_s $window_s]] \n]
+}
+
+# IF shaping: current into the TIA's inputs with the quad in one LO phase
+# and the RF port open, read at the IF and at the comparator's taps. The
+# port is left open because its DC blocks would shape the response.
+proc model::shaping_deck {header netlist vdd frequencies} {
+    set lines [netlist::logical_lines [netlist::load $netlist]]
+    set core_header [lindex [netlist::subcircuit $lines core] 0]
+    set body [netlist::flatten $lines core]
+    set nodes [netlist::nodes $core_header $body]
+    foreach net {bbp bbn xcomparator_tap_inp xcomparator_tap_inn} {
+        if {[lsearch -exact $nodes $net] < 0} {
+            error "net $net not found in the core"
+        }
+    }
+    regsub -nocase {^(\s*\.subckt\s+)core\M} $core_header {\1core_probed} core_header
+    set probed [join [list "$core_header bbp bbn xcomparator_tap_inp xcomparator_tap_inn" \
+        {*}$body ".ends core_probed"] \n]
+
+    set runs {}
+    set index 0
+    foreach hz $frequencies {
+        lappend runs "ac lin 1 $hz $hz" \
+            "let tia = v(ifp) - v(ifn)" \
+            "let network = (v(tap_p) - v(tap_n)) / tia" \
+            "let tia_real_$index = real(tia)" \
+            "let tia_imag_$index = imag(tia)" \
+            "let network_real_$index = real(network)" \
+            "let network_imag_$index = imag(network)" \
+            "print tia_real_$index tia_imag_$index network_real_$index network_imag_$index" \
+            "destroy"
+        incr index
+    }
+    set runs [join $runs \n]
+    set third [expr {$vdd / 3.0}]
+    return [subst -nocommands {* shaping.sp    TIA and comparator network at the IF lines
+.include $header
+.include $netlist
+
+$probed
+
+VDD     vdd       0         $vdd
+* quad held in one LO phase, RF port open
+VLOP    lop       0         $vdd
+VLON    lon       0         0
+RRFP    rfp       0         1G
+RRFN    rfn       0         1G
+* sampler clock held low, dither inputs at vdd/3 through the DAC's 3 kohm
+VCLK    clk       0         0
+VDITHER dither    0         $third
+RDP     dither    dp        3k
+RDN     dither    dn        3k
+* differential test current into the TIA's inputs
+IBBP    0         bbp       dc 0 ac 0.5
+IBBN    bbn       0         dc 0 ac 0.5
+XCORE   rfp rfn lop lon dp dn clk ifp ifn bit vdd 0 bbp bbn tap_p tap_n core_probed
+
+.control
+set num_threads=1
+option numdgt=10
+op
+$runs
+.endc
+.end
+}]
+}
+
+# All 256 static DAC levels, from the DAC's own bench
+proc model::dac_deck {root header netlist vdd} {
+    set text [read_file [file join $root benches dac_static.sp]]
+    set text [rewrite $text [list \
+        ".include ../cells/dither_dac.spice" [list ".include $header" ".include $netlist"]]]
+    return [string map [list "{vdd}" $vdd] $text]
+}
+
+# The comparator's clocked threshold at 16 codes through the DAC and the
+# input networks, from the threshold bench at the nominal TIA common mode
+proc model::threshold_deck {root header netlist vdd} {
+    set text [read_file [file join $root benches comparator_threshold.sp]]
+    set text [rewrite $text [list \
+        ".include ../cells/comparator.spice" \
+            [list ".include $header" ".include $netlist" \
+                [circuit::block_schematics $root comparator]] \
+        ".param vdd         = 1.8" [list ".param vdd         = $vdd"] \
+        "while case < 2" [list "while case < 1"] \
+        "    alter vcmstep dc = 5m" [list "    alter vcmstep dc = 0"]]]
+    return [cut $text "* Line fit" ".endc"]
+}
+
+# Time from the comparator's internal clock edge until its drains reach
+# the latch NMOS threshold, inputs balanced
+proc model::integration_deck {root header vdd} {
+    variable trigger_v
+    set third [expr {$vdd / 3.0}]
+    set half [expr {$vdd / 2.0}]
+    set comparator [circuit::block_schematics $root comparator]
+    return [subst -nocommands {* integration.sp    comparator integration time
+.include $header
+$comparator
+
+VDD     vdd       0         $vdd
+VCLK    clk_src   0         pulse(0 $vdd 2n 100p 100p 9.9n 58.8235n)
+RCLK    clk_src   clk       50
+VCM     cm        0         $third
+RIP     cm        inp       10
+RIN     cm        inn       10
+RDP     cm        dp        3k
+RDN     cm        dn        3k
+X1      inp inn dp dn clk bit vdd 0 comparator
+
+.control
+set num_threads=1
+option numdgt=10
+tran 5p 8n
+let drains = (v(x1.drain_inp) + v(x1.drain_inn)) / 2
+meas tran edge_s  when v(x1.clock_inverse) = $half fall = 1
+meas tran reach_s when drains = $trigger_v rise = 1
+let integration_s = reach_s - edge_s
+print integration_s
+.endc
+.end
+}]
+}
+
+# Input-referred noise density of the comparator in its integration phase:
+# tails on, drains held by sources whose currents are read through
+# noiseless current-controlled sources
+proc model::noise_deck {root header vdd} {
+    variable hold_v
+    set comparator [circuit::block_schematics $root comparator]
+    set found [regsub -nocase -line {^(\s*\.subckt\s+comparator\s.*)$} $comparator {\1 drain_inp drain_inn} comparator]
+    if {$found != 1} {
+        error "no .subckt comparator line in the comparator's schematic"
+    }
+    set third [expr {$vdd / 3.0}]
+    return [subst -nocommands {* noise.sp    comparator input noise in its integration phase
+.include $header
+$comparator
+
+VDD     vdd       0         $vdd
+VCLK    clk       0         $vdd
+VCM     cm        0         $third
+* differential IF of one volt split about the common mode
+VIN     in        0         dc 0 ac 1
+EINP    inp_src   cm        in 0 0.5
+EINN    inn_src   cm        in 0 -0.5
+RIP     inp_src   inp       10
+RIN     inn_src   inn       10
+RDP     cm        dp        3k
+RDN     cm        dn        3k
+VHOLDP  hold_p    0         $hold_v
+VHOLDN  hold_n    0         $hold_v
+HSENSEP sense_p   0         VHOLDP 1
+HSENSEN sense_n   0         VHOLDN 1
+X1      inp inn dp dn clk bit vdd 0 hold_p hold_n comparator
+
+.control
+set num_threads=1
+option numdgt=10
+noise v(sense_p, sense_n) vin dec 40 1e5 1e11
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum inoise_spectrum
+.endc
+.end
+}]
+}
+
+# ---------------------------------------------------------------------------
+# Parameters from the block runs
+# ---------------------------------------------------------------------------
+# Phasor of a record at bin k as a real and imaginary pair
+proc model::phasor {samples k} {
+    lassign [measure::dft_bin $samples $k] amplitude phase
+    return [list [expr {$amplitude * cos($phase)}] [expr {$amplitude * sin($phase)}]]
+}
+
+proc model::divide {numerator denominator} {
+    lassign $numerator a b
+    lassign $denominator c d
+    set square [expr {$c * $c + $d * $d}]
+    if {$square == 0.0} {
+        error "division by a zero phasor"
+    }
+    return [list [expr {($a * $c + $b * $d) / $square}] [expr {($b * $c - $a * $d) / $square}]]
+}
+
+proc model::magnitude {pair} {
+    return [expr {hypot([lindex $pair 0], [lindex $pair 1])}]
+}
+
+proc model::angle {pair} {
+    return [expr {atan2([lindex $pair 1], [lindex $pair 0])}]
+}
+
+# One-pole frequency that gives a response's phase at f against its phase
+# at low frequency
+proc model::pole_hz {low high hz} {
+    set lag [expr {-[angle [divide $high $low]]}]
+    if {$lag <= 0.0} {
+        error "a response leads at $hz Hz, so it has no pole to fit"
+    }
+    return [expr {$hz / tan($lag)}]
+}
+
+# Port impedance, conversion gain at the low tone, tap tone and TIA offset
+# from the conversion run
+proc model::conversion_figures {table} {
+    variable settle_s
+    variable window_s
+    set bin_rf [expr {round($circuit::tone_low_hz * $window_s)}]
+    set bin_if [expr {round(($circuit::tone_low_hz - $circuit::lo_hz) * $window_s)}]
+    foreach name {rf current if tap_if} {
+        set record($name) [measure::window $table $name $settle_s $window_s]
+    }
+    set port_v [phasor $record(rf) $bin_rf]
+    set port_a [phasor $record(current) $bin_rf]
+    set impedance [divide $port_v $port_a]
+    set if_v [measure::amplitude $record(if) $bin_if]
+    return [dict create \
+        port_real_ohm [lindex $impedance 0] \
+        port_imag_ohm [lindex $impedance 1] \
+        port_v        [magnitude $port_v] \
+        if_v          $if_v \
+        tap_v         [measure::amplitude $record(tap_if) $bin_if] \
+        gain          [expr {$if_v / [magnitude $port_v]}] \
+        tia_offset_v  [bench::mean $record(if)]]
+}
+
+# TIA pole, network pole and network attenuation from the shaping run
+proc model::shaping_figures {log} {
+    variable low_hz
+    variable shaping_hz
+    set values [bench::printed_values $log]
+    foreach index {0 1} {
+        foreach name {tia network} {
+            foreach part {real imag} {
+                set key ${name}_${part}_$index
+                if {![dict exists $values $key]} {
+                    error "$key missing from $log"
+                }
+            }
+            set response($name,$index) [list [dict get $values ${name}_real_$index] \
+                                             [dict get $values ${name}_imag_$index]]
+        }
+    }
+    return [dict create \
+        tia_pole_hz     [pole_hz $response(tia,0) $response(tia,1) $shaping_hz] \
+        network_pole_hz [pole_hz $response(network,0) $response(network,1) $shaping_hz] \
+        attenuation     [magnitude $response(network,0)]]
+}
+
+# The DAC's levels as "code level_v" lines for the model
+proc model::write_dac_levels {source target} {
+    set table [measure::read_table $source]
+    set levels [measure::column $table level_v]
+    if {[llength $levels] != 256} {
+        error "$source holds [llength $levels] levels, not 256"
+    }
+    set handle [open $target w]
+    set code 0
+    foreach level $levels {
+        puts $handle "$code $level"
+        incr code
+    }
+    close $handle
+    return $levels
+}
+
+# The threshold table as "code threshold_v" lines for the model; returns
+# the full scale that its end codes give
+proc model::write_threshold_table {source target} {
+    set handle [open $source r]
+    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
+    close $handle
+    if {[llength $lines] != 16} {
+        error "$source holds [llength $lines] codes, not 16"
+    }
+    set handle [open $target w]
+    foreach line $lines {
+        lassign $line code dither threshold
+        if {![string is integer -strict $code] || ![string is double -strict $threshold]} {
+            close $handle
+            error "unreadable line in $source: $line"
+        }
+        puts $handle "$code $threshold"
+        set at($code) $threshold
+    }
+    close $handle
+    if {![info exists at(0)] || ![info exists at(255)]} {
+        error "$source lacks code 0 or 255"
+    }
+    return [expr {($at(0) - $at(255)) / 2.0 * 256.0 / 255.0}]
+}
+
+# RMS input noise over the integration window: the pair's output noise
+# current weighted by the window's sinc^2, integrated by trapezoids over the
+# log grid, and referred to the IF through the transconductance in the IF
+# band. The sweep starts at 100 kHz, since slower noise moves the
+# decisions as an offset and lands near DC, away from the IF lines. The
+# output noise is integrated rather than the input-referred
+# density, since above the network's poles the latter rises with the
+# pair's own noise that no signal reaches.
+proc model::noise_volts {density_path integration_s} {
+    set table [measure::read_table $density_path]
+    set frequencies [measure::column $table frequency]
+    set outputs [measure::column $table onoise_spectrum]
+    set inputs [measure::column $table inoise_spectrum]
+    if {[llength $frequencies] < 10} {
+        error "$density_path holds too few points"
+    }
+    set total 0.0
+    set previous {}
+    set transconductance {}
+    foreach hz $frequencies output $outputs input $inputs {
+        if {$transconductance eq {} && $hz >= 1.0e6} {
+            set transconductance [expr {$output / $input}]
+        }
+        set x [expr {3.141592653589793 * $hz * $integration_s}]
+        set weight [expr {$x == 0.0 ? 1.0 : pow(sin($x) / $x, 2)}]
+        set value [expr {$output * $output * $weight}]
+        if {[llength $previous]} {
+            lassign $previous last_hz last_value
+            set total [expr {$total + ($hz - $last_hz) * ($value + $last_value) / 2.0}]
+        }
+        set previous [list $hz $value]
+    }
+    if {$transconductance eq {} || $transconductance <= 0.0} {
+        error "$density_path reaches no frequency in the IF band"
+    }
+    return [expr {sqrt($total) / $transconductance}]
+}
+
+# ---------------------------------------------------------------------------
+# Block runs of one corner and sample
+# ---------------------------------------------------------------------------
+# Runs the blocks side by side with any extra decks given, writes the
+# model's tables in the working folder, and returns the parameters
+proc model::block_runs {root header netlist vdd dbm {extra {}}} {
+    set drawn [bench::core_is_drawn $netlist]
+    set top [bench::top_level [file join $root cells bhavi.spice]]
+    set supplied [join [list ".include $header" ".include $netlist" $top] \n]
+    set tap_p [bench::core_net $drawn xa.xcore comparator tap_inp]
+    set tap_n [bench::core_net $drawn xa.xcore comparator tap_inn]
+
+    set decks [dict create \
+        conversion  [conversion_deck $supplied $vdd $dbm $tap_p $tap_n] \
+        shaping     [shaping_deck $header $netlist $vdd [list $model::low_hz $model::shaping_hz]] \
+        dac         [dac_deck $root $header $netlist $vdd] \
+        threshold   [threshold_deck $root $header $netlist $vdd] \
+        integration [integration_deck $root $header $vdd] \
+        noise       [noise_deck $root $header $vdd]]
+    dict for {name deck} $extra {
+        dict set decks $name $deck
+    }
+    set seconds [bench::run_ngspice_parallel $decks]
+
+    set parameters [conversion_figures [measure::read_table conversion.txt]]
+    set parameters [dict merge $parameters [shaping_figures shaping.log]]
+    write_dac_levels dac_levels.txt model_dac_levels.txt
+    dict set parameters full_scale_v [write_threshold_table threshold_table.txt model_threshold_table.txt]
+    set integration [bench::printed_values integration.log]
+    if {![dict exists $integration integration_s] || [dict get $integration integration_s] <= 0.0} {
+        error "no integration time in integration.log"
+    }
+    dict set parameters integration_s [dict get $integration integration_s]
+    dict set parameters noise_v [noise_volts noise_density.txt [dict get $integration integration_s]]
+
+    # conversion gain referred to the IF's plateau through the TIA's pole
+    set ratio [expr {($circuit::tone_low_hz - $circuit::lo_hz) / [dict get $parameters tia_pole_hz]}]
+    dict set parameters conversion_gain [expr {[dict get $parameters gain] * sqrt(1.0 + $ratio * $ratio)}]
+    dict set parameters seconds $seconds
+    return $parameters
+}
+
+# Plusargs of the model for a set of parameters
+proc model::plusargs {parameters} {
+    set arguments [list +dac_levels=model_dac_levels.txt +threshold_table=model_threshold_table.txt]
+    foreach name {port_real_ohm port_imag_ohm conversion_gain tia_pole_hz network_pole_hz tia_offset_v noise_v} {
+        lappend arguments [format "+%s=%.9g" $name [dict get $parameters $name]]
+    }
+    return $arguments
+}
+
+# ---------------------------------------------------------------------------
+# Model build and record
+# ---------------------------------------------------------------------------
+# Builds the channel model with the controller's RTL in the working folder
+proc model::build {root record_length} {
+    variable sources
+    set paths {}
+    foreach source $sources {
+        lappend paths [file join $root $source]
+    }
+    file delete -force model_obj
+    if {[catch {exec verilator --cc --exe --build -O2 --top-module channel \
+                    -GRECORD_LENGTH=$record_length --Mdir model_obj -o record \
+                    {*}$paths [file join $root model record.cpp] >& verilator.log}]
+        || ![file exists model_obj/record]} {
+        error "the model did not build; see [file join [pwd] verilator.log]"
+    }
+}
+
+# One record: runs the model and returns what it printed as a dict
+proc model::record {name arguments} {
+    if {[catch {exec model_obj/record +bits=$name.bits +analog=$name.analog {*}$arguments >& $name.log}]} {
+        error "the model's record $name failed; see [file join [pwd] $name.log]"
+    }
+    return [bench::printed_values $name.log]
+}
+
+# The host's reading of a record file, as a dict
+proc model::estimate {root path} {
+    if {[catch {exec python3 [file join $root host estimate.py] $path 2>@1} output]} {
+        error "the host estimate of $path failed: $output"
+    }
+    set handle [open $path.estimate w]
+    puts $handle $output
+    close $handle
+    set values [bench::printed_values $path.estimate]
+    if {![dict exists $values im3_dbc]} {
+        error "the host estimate of $path printed no im3_dbc"
+    }
+    return $values
+}
