@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 LOGIC    := build/logic
 
-.PHONY: all twotone logic layout model test test-measure test-host signoff corners crossings clean
+.PHONY: all twotone logic layout flow model test test-measure test-host signoff corners crossings clean
 
 # ---------------------------------------------------------------------------
 # Whole circuit at typical
@@ -72,6 +72,10 @@ corners: logic layout
 	    signoff sim signoff/bhavi.toml twotone --corner $$corner \
 	        --out build/signoff/twotone.$$corner || exit 1; \
 	done
+
+# The controller through the stock OpenROAD flow on its own
+flow:
+	tclsh benches/logic_flow.tcl
 
 # One full model record at a corner with the block runs it needs, and
 # the host's reading; MODEL_ARGUMENTS sets the model's plusargs.

@@ -181,6 +181,11 @@ let diff_deg = cph(loop_diff)*180/pi
 let cm_db = db(loop_cm)
 let cm_deg = cph(loop_cm)*180/pi
 
+* loop gain curves for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata tia_loop_gain.txt diff_db diff_deg cm_db cm_deg
+
 * Sentinels show a crossing that was not found.
 let fc_diff = -1
 let fc_cm = -1
