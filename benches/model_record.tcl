@@ -27,7 +27,7 @@ set arguments     [expr {[info exists env(MODEL_ARGUMENTS)] ? $env(MODEL_ARGUMEN
 set record_length [expr {[info exists env(MODEL_RECORD_LENGTH)] ? $env(MODEL_RECORD_LENGTH) : 34000000}]
 set tone_dbm      -20.0
 foreach argument $arguments {
-    if {![regexp {^\+[a-z_]+=\S+$} $argument]} {
+    if {![regexp {^\+[a-z0-9_]+=\S+$} $argument]} {
         puts stderr "model_record: \"$argument\" is not a +name=value plusarg"
         exit 1
     }

@@ -145,8 +145,9 @@ if {[catch {
 
     # Decisions at each rising clock edge. The start at the first falling
     # edge reloads the seed, so the code of the second decision repeats
-    # that of the first; the first is taken before the record opens, and
-    # every later one must be streamed.
+    # that of the first. The first is taken before the record opens and is
+    # never streamed, so only its code and stream_valid are checked; every
+    # later one must be streamed.
     set rises [measure::crossings $main clock $half rise]
     set predicted [concat [expr {$seed & 0xFF}] \
         [measure::lfsr_codes $seed [expr {[llength $rises] - 1}] $circuit::lfsr_steps]]
@@ -170,11 +171,13 @@ if {[catch {
         if {([measure::value_at $main valid $read_at] > $half) != ($index > 0)} {
             incr stream_errors
         }
-        lappend decisions [dict create \
-            if_v     [measure::value_at $main tap_if $rise] \
-            dither_v [measure::value_at $main tap_dither $rise] \
-            code     [lindex $predicted $index] \
-            bit      [expr {[measure::value_at $main streamed $read_at] > $half}]]
+        if {$index > 0} {
+            lappend decisions [dict create \
+                if_v     [measure::value_at $main tap_if $rise] \
+                dither_v [measure::value_at $main tap_dither $rise] \
+                code     [lindex $predicted $index] \
+                bit      [expr {[measure::value_at $main streamed $read_at] > $half}]]
+        }
         incr index
     }
     # The comparator's offset is untrimmed, so each decision is judged

@@ -392,3 +392,44 @@ the corner named.
    with ``destroy``, which removed those vectors with it, so every figure
    came out empty. The results are now declared in the constant plot
    before the first analysis and written into by index.
+
+8 Channel model and controller
+==============================
+
+8.1 Comparator noise referred through the input network
+   The first noise estimate integrated the comparator's input-referred
+   density from .noise over the integration window's sinc^2. Above the
+   input network's poles the signal no longer reaches the pair while the
+   pair's own noise stays, so the input-referred density rose as the
+   sixth power of frequency and the estimate came out at 19,000 LSB at
+   ss_cold. The estimate now integrates the pair's output noise current
+   over the window and refers it to the IF through the transconductance in
+   the IF band, which gave 0.26 LSB at ss_cold.
+
+8.2 Drains held for the noise analysis
+   The StrongARM's operating point with the clock high is a decided latch,
+   where .noise gives no useful gain. The noise deck holds the shared
+   drains at 0.2 V, half the latch NMOS threshold, with voltage sources
+   whose currents are read through noiseless current-controlled sources,
+   and takes the integration time from a transient of the same
+   comparator, the time from its internal clock edge until the drains
+   reach 0.4 V with balanced inputs.
+
+8.3 Leg fault near the row's limit
+   A 2R leg written at its full length, not shortened for its driver's
+   11.8 ohm, gave a major-carry DNL of -0.096 LSB at tt, -0.101 LSB at
+   ss_cold and -0.103 LSB at ff_hot against 0.1 LSB, too close to the
+   limit for a planted fault that must be caught. The planted model fault
+   is a leg driver's NMOS written with the width of one finger, which gave
+   -0.25 LSB at tt, -0.24 LSB at ss_cold and -0.28 LSB at ff_hot in the
+   dac_static bench.
+
+8.4 Clock waveform lost in the stock flow
+   After global routing the flow writes its reference SDC with the clock
+   redefined by its period alone, so every later step lost the 10 ns high
+   phase and timed the falling-edge registers half a period wrong (a
+   final WNS of -18.25 ns). A post-global-route hook reads the
+   constraints again, and logic_flow fails unless the final SDC holds what
+   synthesis wrote, the propagated clock aside. The flow also passes the
+   SDC's period in ns to ABC as ps, so the configuration gives ABC's
+   target in ps.
