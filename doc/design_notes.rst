@@ -433,3 +433,21 @@ the corner named.
    synthesis wrote, the propagated clock aside. The flow also passes the
    SDC's period in ns to ABC as ps, so the configuration gives ABC's
    target in ps.
+
+8.5 Where the drawn comparator loses its speed
+   The drawn comparator decides at 1 mV in 5.82 ns at ss_cold with the
+   input centred on its extracted threshold (+26.2 mV), against 3.99 ns on
+   the schematic. Runs on copies of its extraction outside CI, each
+   centred again on its own threshold, gave 4.01 ns and an offset of
+   -0.05 mV with every wiring capacitor removed, 4.91 ns with only the
+   latch nodes' wiring removed and 5.30 ns with only the drains' wiring
+   removed. Integrating capacitors of 2.3 um instead of 3.3 um gave
+   5.54 ns, latch NMOS of twice the width 5.59 ns, and a drawing without
+   the shield between the two latch tracks 5.81 ns. The latch nodes carry
+   about 22 fF of wiring each, 8.8 fF of it to vss along their 33 um
+   tracks to the output buffers, and even with all of it gone the decision
+   takes 4.91 ns, so 5 ns needs the output buffers placed beside the latch
+   devices together with smaller integrating capacitors, a new floorplan
+   of the comparator. The systematic offset comes from the wiring
+   alone. Both stay open; the decision still ends within the 10 ns high
+   phase, and sampler_errors is 0 on the extracted core at every corner.

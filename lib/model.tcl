@@ -300,14 +300,20 @@ proc model::angle {pair} {
     return [expr {atan2([lindex $pair 1], [lindex $pair 0])}]
 }
 
-# One-pole frequency that gives a response's phase at f against its phase
-# at low frequency
-proc model::pole_hz {low high hz} {
+# One-pole frequency that gives the phase of a response at f_high against
+# its phase at f_low: tan(lag) (p^2 + f_high f_low) = (f_high - f_low) p
+proc model::pole_hz {low high low_hz high_hz} {
     set lag [expr {-[angle [divide $high $low]]}]
     if {$lag <= 0.0} {
-        error "a response leads at $hz Hz, so it has no pole to fit"
+        error "a response leads at $high_hz Hz, so it has no pole to fit"
     }
-    return [expr {$hz / tan($lag)}]
+    set ratio [expr {tan($lag)}]
+    set span [expr {$high_hz - $low_hz}]
+    set discriminant [expr {$span * $span - 4.0 * $ratio * $ratio * $high_hz * $low_hz}]
+    if {$discriminant < 0.0} {
+        error "a lag of $lag rad between $low_hz and $high_hz Hz fits no single pole"
+    }
+    return [expr {($span + sqrt($discriminant)) / (2.0 * $ratio)}]
 }
 
 # Port impedance, conversion gain at the low tone, tap tone and TIA offset
@@ -352,8 +358,8 @@ proc model::shaping_figures {log} {
         }
     }
     return [dict create \
-        tia_pole_hz     [pole_hz $response(tia,0) $response(tia,1) $shaping_hz] \
-        network_pole_hz [pole_hz $response(network,0) $response(network,1) $shaping_hz] \
+        tia_pole_hz     [pole_hz $response(tia,0) $response(tia,1) $low_hz $shaping_hz] \
+        network_pole_hz [pole_hz $response(network,0) $response(network,1) $low_hz $shaping_hz] \
         attenuation     [magnitude $response(network,0)]]
 }
 
