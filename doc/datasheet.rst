@@ -21,11 +21,20 @@ edge of the sample clock, sets the dither code. The host estimates the
 power spectrum of the bit record and reads the tones and their
 third-order products from it.
 
+The self-test controller ``selftest`` gates a record of 34,000,000
+decisions after a start pulse and streams it off the chip one bit per
+clock. Its start reloads the LFSR's seed, so the host regenerates every
+dither code of the record, subtracts the known dither, and reads the
+IM3-to-tone ratio as the power mean of the two products against the mean
+tone. A real-number SystemVerilog model of the channel, run by Verilator
+with the controller's own RTL and parameters from block runs at the same
+corner and mismatch sample, shows that the host reads the full record
+within 2 dB of the model's analog IF.
+
 The quad, the TIA and the comparator are drawn as one cell, the core, by
 Magic scripts from the kit's device generators. Figures of benches that
 hold the core come from its extraction (capacitance only). The LO buffer
-and the DAC are not drawn, and their figures come from the schematic. The
-channel model does not exist yet.
+and the DAC are not drawn, and their figures come from the schematic.
 
 2 Pins
 ======
@@ -59,6 +68,8 @@ The top level ``bhavi`` has the pins listed below.
    * - vdd, vss
      - supply
      - 1.62 V to 1.98 V, and ground
+
+The self-test controller's ports are listed in section 10.
 
 3 Operating conditions
 ======================
@@ -94,7 +105,7 @@ crossings of these ranges, which are run outside CI.
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of ``.ci/run`` on commit b6a94a3.
+The figures below come from the CI run of ``.ci/run`` on commit 66e67da.
 The two tones are at 436.0 MHz and 436.5 MHz, -25 dBm each unless stated,
 from a 50 ohm differential source through 1 nF DC blocks, with the LO at
 434.0 MHz and the sample clock at 17 MHz, both from 50 ohm with 100 ps
@@ -121,37 +132,37 @@ compares two circuits built from the block schematics.
      - dB
      - extracted core
    * - IIP3, worse IM3 product, sampler clocked
-     - 11.99
-     - 9.67
+     - 11.97
+     - 9.69
      - 12.15
      - at least 2
      - dBm
      - extracted core
    * - IIP3 from two tones at -20 dBm
-     - 11.54
-     - 9.68
-     - 11.51
+     - 11.55
+     - 9.70
+     - 11.52
      - 
      - dBm
      - extracted core
    * - IIP3 at -20 dBm less IIP3 at -25 dBm
-     - -0.45
+     - -0.43
      - 0.01
      - -0.64
      - -1 to 1
      - dB
      - extracted core
    * - IIP3 loss from connecting the clocked sampler
-     - 0.16
      - 0.19
-     - 0.40
+     - 0.21
+     - 0.45
      - at most 0.5
      - dB
      - block schematics
    * - Supply power, all analog blocks
      - 8.39
-     - 6.92
-     - 10.76
+     - 6.91
+     - 10.74
      - at most 15 at tt
      - mW
      - extracted core
@@ -225,6 +236,38 @@ compares two circuits built from the block schematics.
      - at most 5
      - us
      - extracted core
+   * - Conversion gain, model less transistor chain
+     - 0.002
+     - 0.002
+     - -0.005
+     - within 0.5
+     - dB
+     - model and extracted core
+   * - Host's IM3 reading less the model's analog IF, worst of five samples
+     - 0.64
+     - 0.52
+     - 1.03
+     - within 2
+     - dB
+     - model
+   * - Model's tone over full scale less the transistors', worst of five
+     - -0.29
+     - -0.45
+     - 0.17
+     - within 5
+     - %
+     - model and extracted core
+
+The model rows come from the model_gain and model_im3 benches, which make
+their own block runs at each corner and, for model_im3, in each of five
+mismatch samples. model_gain compares the model's gain from its block
+figures with a single-tone run of the whole transistor chain, clocked
+through the controller, over 0.5 us after 0.3 us of settling. model_im3
+runs the full record at -20 dBm per tone with the mixer set to +2 dBm
+IIP3, the clock 2.7 ppm below 17 MHz and the RF tones 1.37 kHz above and
+2.11 kHz below their nominal frequencies. The locked row holds the five
+samples at tt, and the project's row model_im3_corners those at ss_cold
+and ff_hot.
 
 The port is not matched. The port voltage of 21.3 mV per tone against
 35.6 mV open-circuit at tt gives a port impedance of about 74 ohm
@@ -277,7 +320,7 @@ section 4.
 6 Mismatch
 ==========
 
-Two rows run five fixed-seed mismatch samples. The comparator's clocked
+Three benches run five fixed-seed mismatch samples. The comparator's clocked
 threshold is searched at 16 codes with the TIA's common mode 5 mV either
 side of the DAC's, at tt and at ss_cold, on the comparator's schematic.
 The headroom row runs at ss_cold, where the dither range is smallest, on
@@ -305,6 +348,75 @@ amplitude A. The table below gives the worst sample of each.
      - 0.160
      - at most 0.25
      - LSB
+
+model_im3 runs five fixed-seed mismatch samples at each corner, each with
+its own block runs, so that the DAC's levels, the clocked threshold table
+and the TIA's offset of the sample enter the model. The table below gives
+the host's reading less the model's analog IF for every record, in dB.
+The analog IF reads -44.02 dBc throughout, the -44 dBc that +2 dBm IIP3
+gives at -20 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample 1
+     - Sample 2
+     - Sample 3
+     - Sample 4
+     - Sample 5
+     - Limit
+   * - tt
+     - 0.64
+     - -0.34
+     - 0.37
+     - 0.21
+     - -0.45
+     - within 2
+   * - ss_cold
+     - 0.52
+     - -0.42
+     - -0.01
+     - -0.14
+     - -0.52
+     - within 2
+   * - ff_hot
+     - 1.03
+     - -0.01
+     - 0.69
+     - 0.73
+     - 0.16
+     - within 2
+
+At ss_cold, where the dither range is smallest, each sample also runs
+records at three more tone phase sets, at comparator noise of 0 and
+0.3 LSB in place of the estimate, and with the gain set to 20 dB, the top
+of its range, at 1.62 V. The table below gives the worst error of each
+over the five samples, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Records
+     - Worst error
+     - Sample
+     - Limit
+   * - Tone phase sets 1 to 4
+     - -1.16
+     - 5
+     - within 2
+   * - Comparator noise 0 and 0.3 LSB
+     - 0.54
+     - 1
+     - within 2
+   * - Gain at 20 dB
+     - -0.71
+     - 2
+     - within 2
+
+The errors at the three noise levels of one sample stay within 0.07 dB of
+each other here, but the review expects them to drift apart with the
+staircase term, so each is bounded by the budget rather than compared.
 
 7 Crossings
 ===========
@@ -430,8 +542,344 @@ listed below.
      - at most 120
      - ps
 
-8 Layout
-========
+8 Channel model
+===============
+
+The channel model is real-number SystemVerilog in ``model/``, one module a
+step, run by Verilator together with the controller's RTL, so that the
+dither codes are the LFSR's and the bits leave through the controller's
+stream. At each sample instant t_k = k / fs it computes the IF in the
+plane of the comparator's IF input and the decision. The equations are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Module
+     - Equation
+     - Parameters and their block run
+   * - channel_port
+     - Vp = E Zp / (Zp + Rs), E = sqrt(8 Rs P)
+     - Zp at 436 MHz from the conversion run: the quad driven by the LO
+       buffer and loaded by the TIA and the stopped comparator, one tone
+       at the run's level
+   * - channel_conversion
+     - a = Gc Vp
+     - Gc, the IF at 2 MHz over Vp in the conversion run, referred to the
+       IF's plateau through the TIA pole
+   * - channel_third_order
+     - a3 = a P / P_IIP3, powers in mW, products in antiphase
+     - P_IIP3 a parameter of the run
+   * - channel_shaping
+     - H(f) = 1 / ((1 + j f / f_tia) (1 + j f / f_net))
+     - f_tia from the TIA's transimpedance and f_net from the comparator
+       network's response, each the one-pole fit of its phase at 2 MHz
+       against 10 kHz in an AC run of the core with current driven into
+       the TIA's inputs. The network enters normalised to its DC gain.
+   * - channel_if
+     - v(t_k) = Vos + sum of m_i cos(2 pi f_i t_k + phi_i) over the two
+       tones and the products at 2 f1 - f2 and 2 f2 - f1
+     - Vos, the TIA's output offset (mean IF of the conversion run);
+       tone phases from a seeded draw
+   * - dither_levels
+     - d(c) = g L(c) + o + r(c)
+     - L, the DAC's 256 static levels (dac_static deck); g and o a line
+       fitted to the comparator's clocked threshold at 16 codes
+       (comparator_threshold deck at the nominal common mode); r the
+       table's residual from that line, interpolated between its codes
+   * - comparator_noise
+     - n_k, seeded Gaussian of rms sigma_n
+     - sigma_n, an estimate from .noise: the pair's output noise current
+       with the drains held at 0.2 V, weighted by the sinc^2 of an
+       integration window from 100 kHz to 100 GHz and referred to the IF
+       through the transconductance at 1 MHz. The window is the time from
+       the comparator's internal clock edge until its drains reach 0.4 V
+       in a transient with balanced inputs.
+   * - comparator_decision
+     - bit_k = [v(t_k) + n_k > d(code_k)]
+     - none
+   * - channel
+     - the steps above and the controller, with the run's parameters
+     - none
+
+The run's parameters are given to the model as plusargs. Their defaults
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Default
+     - Meaning
+   * - +power_dbm
+     - -20
+     - available power per tone (dBm)
+   * - +iip3_dbm
+     - 2
+     - the mixer's IIP3 (dBm)
+   * - +tone_low_hz, +tone_high_hz
+     - 436.0e6, 436.5e6
+     - RF tones
+   * - +lo_hz
+     - 434.0e6
+     - LO
+   * - +clock_hz
+     - 16999983
+     - sample clock, 17 MHz less 1 ppm
+   * - +phase_seed
+     - 1
+     - seed of the two tone phases
+   * - +noise_seed
+     - 1
+     - seed of the comparator noise
+   * - +noise_lsb
+     - the .noise estimate
+     - comparator noise in LSB, which replaces the estimate
+   * - +gain_db
+     - the block figure
+     - conversion gain at the low tone, which replaces the block figure
+
+The record length is the controller's parameter RECORD_LENGTH, 34,000,000
+unless the model is built with another.
+
+The block figures below come from the CI run of commit 66e67da. The port,
+conversion and shaping figures are those of model_gain (no mismatch, one
+tone at -25 dBm); the dither, offset and noise figures those of the first
+mismatch sample of model_im3 (-20 dBm per tone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Port impedance Zp, differential
+     - 72.7 - j14.5
+     - 84.6 - j13.5
+     - 68.4 - j15.1
+     - ohm
+   * - Conversion gain Gc at the IF plateau
+     - 8.93
+     - 8.78
+     - 8.55
+     - V/V
+   * - Model gain at 2 MHz, port to IF
+     - 18.90
+     - 18.70
+     - 18.57
+     - dB
+   * - TIA pole f_tia
+     - 12.5
+     - 10.3
+     - 15.6
+     - MHz
+   * - Comparator network pole f_net
+     - 22.9
+     - 18.4
+     - 29.4
+     - MHz
+   * - Comparator network DC gain, not applied to the IF
+     - 0.252
+     - 0.252
+     - 0.252
+     - V/V
+   * - Dither full scale A from the threshold table
+     - 1.060
+     - 0.955
+     - 1.166
+     - V
+   * - TIA output offset Vos
+     - -0.22
+     - -0.10
+     - -0.13
+     - mV
+   * - Integration time of the comparator
+     - 0.37
+     - 0.71
+     - 0.25
+     - ns
+   * - Comparator noise sigma_n, estimate from .noise
+     - 0.32
+     - 0.26
+     - 0.38
+     - LSB
+
+9 Host estimate and self-test procedure
+=======================================
+
+The host starts a record, collects the streamed bits and runs
+``host/estimate.py`` (Python with numpy) on them. The procedure is the
+following.
+
+#. Hold rst_n high, run the sample clock, and pulse start across one
+   falling edge of the clock.
+#. Take stream_data at each falling edge while stream_valid is high,
+   34,000,000 bits, and stop when done rises.
+#. Write the bits as a record file and run ``python3 host/estimate.py
+   FILE``.
+#. Read im3_dbc, the IM3-to-tone ratio, and the two tone levels, which
+   must stay below 0.95 of the dither's full scale together.
+
+The estimate maps each bit b to s = 2 b - 1 and adds the threshold of its
+code, u(c) = (255 - 2 c) / 256, regenerated from the seed in the record's
+header, which subtracts the known dither. The variance of each sample is
+then 1/3 whatever the IF. A Hann spectrum of the first 2^20 samples finds
+the two strongest lines between 0.1 and 0.45 of the clock, and the phase
+slope of per-chunk DFT sums refines each to a small fraction of a bin of
+the full record. The products are evaluated at 2 f1 - f2 and 2 f2 - f1 of
+the frequencies found. The result is the power mean of the two products
+against the mean tone power, in dBc. The lines are evaluated in chunks of
+2^20 samples in float32 with the bits kept packed. On a full record of
+this design the estimate took 0.93 s and 136 MB for the bits and 0.57 s
+and 99 MB for the analog record (``make model`` at tt, run outside CI on
+commit 66e67da).
+
+A record file holds one ASCII header line and a binary payload, as below.
+A missing, short, long or garbled record stops the estimate with a one-line
+message and exit status 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Header
+     - Payload
+   * - bits
+     - ``bhavi-record 1 bits length=N seed=2a5ac3e1 clock_hz=F``
+     - ceil(N / 8) bytes, first bit as the MSB of the first byte
+   * - analog
+     - ``bhavi-record 1 analog length=N clock_hz=F``
+     - N little-endian float32 values in volts
+
+The one-bit noise in one bin of the full record lies 63.6 dB below the
+tones at 0.3 of the full scale, so a product near -60 dBc reads about
+1.6 dB high. At the specification's -44 dBc the bias is under 0.05 dB.
+
+10 Self-test controller
+=======================
+
+The controller ``selftest`` (``rtl/selftest.sv`` with
+``rtl/dither_lfsr.sv``) has the ports listed below. Every register
+changes on the falling edge of clk, and rst_n resets them at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 17 MHz sample clock, high for 10 ns
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - opens a record at a falling edge when none is running
+   * - sample_bit
+     - input
+     - the comparator's decision, held through its reset phase
+   * - dither[7:0]
+     - output
+     - dither code, the LFSR state's low byte
+   * - stream_data
+     - output
+     - streamed decision, valid while stream_valid is high
+   * - stream_valid
+     - output
+     - high for exactly 34,000,000 clocks of a record
+   * - done
+     - output
+     - high from the edge after the last bit until the next accepted
+       start or reset
+
+In reset the LFSR holds its seed ``31'h2A5AC3E1`` (dither code 225) and
+every other output is low. The LFSR advances eight steps at every falling
+edge, also between records. A start seen at a falling edge E0 while no
+record runs reloads the seed, clears the 26-bit record counter and done,
+and opens a record. At edges E1 to EN (N = 34,000,000) stream_data takes
+the decision made with the code set at the edge before, with stream_valid
+high, so the first bit belongs to code 225. At E(N+1) stream_valid falls
+and done rises. A start during a record is ignored, and a start held high
+past the end of a record opens the next one at E(N+2). A reset during a
+record ends it at once, and a new start is needed. stream_data keeps its
+last bit outside a record. The first eight codes of a record are 225, 241,
+25, 185, 220, 243, 168 and 238.
+
+In the whole-circuit runs the controller acts through d_cosim with one
+input vector {rst_n, clk, start, sample_bit} and one output vector
+{dither[7:0], stream_data, stream_valid, done}.
+
+The controller passed the stock OpenROAD flow for sky130hd in the same CI
+run, from ``flow/config.mk`` and ``flow/constraint.sdc``, with the
+figures below. The clock is 58.8 ns with a 10 ns high phase and a 5%
+early and late derate on cells and nets. The slow corner is the kit's
+sky130_fd_sc_hd__ss_100C_1v60 library and the fast corner its
+sky130_fd_sc_hd__ff_n40C_1v95. The comparator's bit arrives at most 7 ns
+after the rising edge, the host's start and reset 1 to 5 ns after it, the
+DAC has 45 ns from the falling edge to settle the code, and the host takes
+the stream 20 ns before its next rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Unit
+   * - Detailed-route violations
+     - 0
+     - 0
+     - 
+   * - Late derate used by the timing
+     - 5.00
+     - at least 5
+     - %
+   * - Setup slack, slow corner
+     - 1.146
+     - at least 0
+     - ns
+   * - Hold slack, slow corner
+     - 0.749
+     - at least 0
+     - ns
+   * - Setup slack, fast corner
+     - 2.701
+     - at least 0
+     - ns
+   * - Hold slack, fast corner
+     - 0.200
+     - at least 0
+     - ns
+   * - Standard-cell area
+     - 3211.8
+     - 
+     - um2
+   * - Standard cells
+     - 298
+     - 
+     - 
+   * - Power at the slow corner, the timer's default activity
+     - 0.128
+     - 
+     - mW
+
+The worst setup path at the slow corner ends on a dither output, whose
+45 ns budget leaves 3.8 ns after the falling edge, and the worst hold path
+at the fast corner is the stream_valid register's own loop. The flow read
+its one nominal extraction at both corners. The controller's power is not
+in the supply power of section 4. The self-checking bench around the model
+(logic_bench) ran the full record twice, with a start part way through the
+first and a reset part way through a record between them, and counted no
+failure in 68,001,255 clocks. The reset test in Icarus found no output bit
+at X or Z among the 11.
+
+11 Layout
+=========
 
 The core is 753.5 um by 328.8 um (247,751 um2), with
 the quad on the left, the TIA in the middle and the comparator on the
@@ -452,8 +900,8 @@ and MIM units.
 
 .. image:: core_layout.png
 
-9 Timing
-========
+12 Sampler timing
+=================
 
 The sample clock runs at 17 MHz (58.8 ns) and is high for 10 ns. The
 comparator evaluates while the clock is high and its SR latch holds the
@@ -461,13 +909,47 @@ bit while it is low. The controller takes the bit and advances the LFSR on
 the falling edge, so the DAC settles during the 48.8 ns low phase while
 the comparator is in reset. The first decision after reset follows a whole
 low phase, so that the code loaded by the reset has settled like every
-later one. The comparator's own clock edge follows the clock pin by
-0.29 ns at tt on the extraction.
+later one. In the whole-circuit runs start is high across the first
+falling edge, so the second decision repeats the seed's code and is the
+first bit of the record. The comparator's own clock edge follows the clock
+pin by 0.29 ns at tt on the extraction.
 
 The dither code is the low byte of the LFSR state. The reset state is
 ``31'h2A5AC3E1``, and an all-zero state reloads it.
 
-10 Known limitations
+13 Curves
+=========
+
+The curves below were made by ``doc/plots.py`` from the bench folders of
+the CI run of commit 66e67da. Every one comes from the extracted core but
+the record's spectrum, which comes from the model.
+
+Gain against input power comes from the compression bench (one tone,
+sampler stopped), and the worse IM3 product against input power from the
+twotone bench at -25 dBm and -20 dBm per tone (sampler clocked), with the
+slope-2 line through the -25 dBm point.
+
+.. image:: gain_im3.png
+
+The TIA's differential loop gain comes from the tia_loop bench with the
+quad in one LO phase.
+
+.. image:: tia_loop_gain.png
+
+The record's spectrum comes from the first mismatch sample of model_im3 at
+tt, with the dither subtracted, and the host's reading of the full record
+is marked at each line.
+
+.. image:: record_spectrum.png
+
+The IF spectrum and the sampler's inputs come from the twotone bench at
+tt.
+
+.. image:: twotone_spectrum.png
+
+.. image:: twotone_sampler.png
+
+14 Known limitations
 ====================
 
 The following items are open. Each stands in the pending list with its
@@ -475,18 +957,27 @@ reason.
 
 * The LO phases are 10.6 ps apart at ss_cold with the extracted core as
   the buffer's load, against 10 ps.
-* The drawn comparator decides at 1 mV in 5.76 ns at ss_cold and has
-  +26.4 mV of systematic offset in a run on its extraction outside CI,
-  against 3.99 ns and a symmetric threshold on its schematic, because its
-  taps take unequal kickback and its drains carry wiring load. The
-  comparator's own rows are judged on the schematic. The offset is inside
-  the headroom row's budget.
+* The drawn comparator decides at 1 mV in 5.76 ns to 5.82 ns at ss_cold
+  and has +26.2 mV of systematic offset in runs on its extraction outside
+  CI, against 3.99 ns and a symmetric threshold on its schematic. The
+  latch nodes' wiring costs about 0.9 ns, and the decision takes 4.91 ns
+  even with none of it, so 5 ns needs a new floorplan of the comparator
+  (design note 8.5). The comparator's own rows are judged on the
+  schematic. The decision still ends inside the 10 ns high phase, and the
+  offset is inside the headroom row's budget.
 * The TIA's input pair has about 12 ohm of gate resistance per device,
   which the capacitance-only extraction leaves out. A run with it lumped
   at the gates cost 3.8 deg of differential phase margin at ss_cold.
 * P1dB is -8.66 dBm at ss_cold against the -8 dBm stretch row.
-* The two-tone run on the extracted core took 929 s at tt in CI, against a
-  target of 12 min.
-* The channel model, the self-test controller's record and stream, its
-  bench, reset test and flow, and the model's and the logic's planted
-  faults are not built yet.
+* The two-tone run on the extracted core took 1119 s at tt in CI,
+  against a target of 12 min, and the whole CI run took 40.6 min against
+  an aim of 30 min, because the model's block runs share the cores with
+  it.
+* The comparator's noise in the model is an estimate from .noise, since
+  ngspice has no periodic noise analysis; model_im3 bounds the error at
+  0 and 0.3 LSB as well.
+* The flow reads its one nominal extraction at both timing corners.
+* The host's estimate reads a product near -60 dBc about 1.6 dB high at
+  0.3 of the full scale, where the one-bit noise in its bin is 63.6 dB
+  below the tones. At the specification's -44 dBc the bias is under
+  0.05 dB.

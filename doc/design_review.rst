@@ -66,8 +66,9 @@ would have broken a budget, and low where it touches a stretch row.
        the two-tone peak.
      - model_im3 takes the DAC's 256 static levels and the clocked
        threshold table from its own block runs in five mismatch samples
-       at every corner, and the row model_im3_agreement holds each of the
-       15 records within 2 dB.
+       at every corner. The locked row model_im3_agreement holds the five
+       records at tt within 2 dB, and the row model_im3_corners those at
+       ss_cold and ff_hot.
    * - 5
      - The sampled IF repeats every 34 samples, so the 8-bit staircase
        lands on the IM3 bins and reads the 3.0 MHz product 2.6 dB low.
@@ -313,7 +314,8 @@ and the bench and row that cover it.
      - The host subtracts the known dither, regenerated from the seed that
        start reloads, and reports the power mean of the two products
        against the mean tone.
-     - model_im3 over its 15 records, held by model_im3_agreement. The
+     - model_im3 over its 15 records, held by model_im3_agreement and
+       model_im3_corners. The
        host's tests read a synthetic dithered record with a known cubic
        term and unequal products in both orders.
    * - 18

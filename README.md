@@ -13,7 +13,13 @@ second input pair compares the differential IF with a pseudo-random dither
 from an 8-bit R-2R DAC once per 17 MHz clock. A 31-bit LFSR, advanced
 eight steps per sample, drives the DAC. The host estimates the power
 spectrum of the bit record and reads the tones and their third-order
-products from it.
+products from it. The self-test controller opens a record of 34,000,000
+decisions on a start pulse, reloading the LFSR's seed so that the host can
+subtract the known dither, and streams the record off the chip. A
+real-number SystemVerilog model of the channel, run by Verilator with the
+controller's RTL and parameters from block runs at the same corner, shows
+that the host reads the full record's IM3 within 2 dB of the model's
+analog IF.
 
 ## 1 Block diagram
 
@@ -26,22 +32,25 @@ block shares one supply (vdd, 1.62 V to 1.98 V) and ground (vss).
  RF, 50 ohm ------------------------> [quad] --bb--> [tia] --ifp/ifn--> [comparator] --bit--> [selftest]
  differential, DC-blocked               \_____________ core ______________/     ^                  |
                                                                                 +-- [dither_dac] <--+ dither[7:0]
- 17 MHz sample clock --> comparator and selftest
+ 17 MHz sample clock --> comparator and selftest           host: start, rst_n --> [selftest] --> stream_data, stream_valid, done
 ```
 
 ## 2 Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit b6a94a3, in which `signoff run` simulated the three corners tt,
+commit 66e67da, in which `signoff run` simulated the three corners tt,
 ss_cold and ff_hot. The core is drawn, and every bench that holds it
 simulates its extraction (capacitance only). The LO buffer and the DAC
 are not drawn and stay schematic, which is why signoff labels the
 whole-circuit rows "on the schematic". The IIP3 loss from the sampler
 compares two circuits that the twotone bench builds from the block
-schematics, one with the sampler and one with none connected. The channel
-model does not exist yet. The verdicts are `SIGNOFF OPEN` for
-`signoff/bhavi.toml`, in which every failing item stands on the pending
-list, and `SIGNOFF PASS` for `signoff/core.toml`.
+schematics, one with the sampler and one with none connected. The model
+rows compare the channel model, built from block runs of the same corner
+and sample, with the transistors (gain) and with its own analog IF (the
+host's IM3 reading). The verdicts are `SIGNOFF OPEN` for
+`signoff/bhavi.toml`, whose one failing row, lo_skew, stands on the pending
+list, and `SIGNOFF PASS` for `signoff/core.toml`. All four planted faults
+were caught.
 
 The following table lists the rows of the specification and the project's
 own rows, each with its figure at every corner. Rows measured with
@@ -50,10 +59,10 @@ mismatch give the worst of their five samples.
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
 | conversion gain (dB) | 14 to 20 | 18.89 | 18.69 | 18.57 | extracted core | met |
-| IIP3 at -25 dBm per tone (dBm) | at least 2 | 11.99 | 9.67 | 12.15 | extracted core | met |
-| IIP3 loss from connecting the clocked sampler (dB) | at most 0.5 | 0.16 | 0.19 | 0.40 | block schematics | met |
+| IIP3 at -25 dBm per tone (dBm) | at least 2 | 11.97 | 9.69 | 12.15 | extracted core | met |
+| IIP3 loss from connecting the clocked sampler (dB) | at most 0.5 | 0.19 | 0.21 | 0.45 | block schematics | met |
 | supply power (mW) | at most 15 at tt | 8.39 |  |  | extracted core | met |
-| sampler errors, 50 decisions | 0 | 0 | 0 | 0 | extracted core | met |
+| sampler errors, 49 streamed decisions | 0 | 0 | 0 | 0 | extracted core | met |
 | TIA differential phase margin (deg) | at least 55 | 70.6 | 60.4 | 73.6 | extracted core | met |
 | TIA common-mode phase margin (deg) | at least 50 | 76.5 | 83.0 | 71.3 | extracted core | met |
 | TIA start-up after a 1 us ramp (us) | at most 5 | 1.77 | 1.90 | 1.75 | extracted core | met |
@@ -61,7 +70,7 @@ mismatch give the worst of their five samples.
 | input P1dB, stretch (dBm) | at least -8 | -7.73 | -8.66 | -7.11 | extracted core | missed, stretch |
 | TIA start-up after a 1 ms ramp from vdd (us) | at most 5 | 0.00 | 0.00 | 0.00 | extracted core | met |
 | TIA recovery from outputs at vdd (us) | at most 5 | 1.66 | 1.71 | 1.63 | extracted core | met |
-| IIP3 from -20 dBm less IIP3 from -25 dBm (dB) | -1 to 1 | -0.45 | 0.01 | -0.64 | extracted core | met |
+| IIP3 from -20 dBm less IIP3 from -25 dBm (dB) | -1 to 1 | -0.43 | 0.01 | -0.64 | extracted core | met |
 | dither headroom, five mismatch samples at ss_cold (mV) | at least 0 |  | 199.3 |  | extracted core | met |
 | comparator threshold INL, five mismatch samples (LSB) | at most 0.25 | 0.093 | 0.160 |  | schematic | met |
 | 870.0 MHz product at the stopped taps (dBc) | at most -80 | -124.5 | -137.4 | -112.5 | extracted core | met |
@@ -76,8 +85,17 @@ mismatch give the worst of their five samples.
 | LO fall, 90 to 10% (ps) | at most 120 | 32.6 | 37.8 | 33.5 | buffer schematic, core extracted | met |
 | LO skew between phases (ps) | at most 10 | 4.4 | 10.6 | 8.6 | buffer schematic, core extracted | open |
 | TIA differential phase margin, core configuration alone (deg) | at least 55 | 70.6 | 60.4 | 73.6 | extracted core | met |
-| model IM3 and gain agreement | 2 dB, 0.5 dB | | | | | not built |
-| controller bench, reset test and flow | | | | | | not built |
+| model's gain less the transistor chain's (dB) | within 0.5 | 0.002 | 0.002 | -0.005 | model, extracted core | met |
+| host's IM3 reading less the model's analog IF, five samples (dB) | within 2 | 0.64 | 0.52 | 1.03 | model | met |
+| the same over four tone phase sets, five samples (dB) | within 2 |  | 1.16 |  | model | met |
+| the same at comparator noise 0 and 0.3 LSB (dB) | within 2 |  | 0.54 |  | model | met |
+| the same with the gain at 20 dB (dB) | within 2 |  | 0.71 |  | model | met |
+| model's tone over full scale less the transistors' (%) | within 5 | -0.29 | -0.45 | 0.17 | model, extracted core | met |
+| controller bench failures, full record twice | 0 | 0 |  |  | RTL around the model | met |
+| controller outputs at X or Z after reset (Icarus) | 0 | 0 |  |  | RTL | met |
+| controller route violations | 0 | 0 |  |  | routed, sky130hd | met |
+| controller setup and hold slack, slow corner (ns) | at least 0 | 1.146, 0.749 |  |  | routed, sky130hd | met |
+| controller setup and hold slack, fast corner (ns) | at least 0 | 2.701, 0.200 |  |  | routed, sky130hd | met |
 
 The noise figure is an estimate from .noise with the quad held in each LO
 phase, because ngspice has no periodic noise analysis, and the bench maps
@@ -85,11 +103,14 @@ every fixed-width poly resistor to the generic model so that it makes
 noise. The P1dB stretch row is missed at ss_cold, where the output common
 mode at vdd/3 leaves the least swing, as the design review found. The
 comparator's decision time and threshold linearity are judged on its
-schematic by its block benches. A run on the drawn comparator's
-extraction outside CI gave 5.76 ns at 1 mV and +26.4 mV of offset at
-ss_cold, so its decision time stands as an open item. The open rows and
-every part not built yet are listed with their reasons in
-`signoff/pending`, which `.ci/run` prints.
+schematic by its block benches. Runs on the drawn comparator's
+extraction outside CI gave 5.76 ns to 5.82 ns at 1 mV and +26.2 mV of
+offset at ss_cold; its latch nodes' wiring costs about 0.9 ns, so its
+decision time stands as an open item that needs a new floorplan. lo_skew
+(10.62 ps at ss_cold against 10 ps) is open after three recorded attempts.
+The comparator's noise in the model is an estimate from .noise, and
+model_im3 bounds the error at 0 and 0.3 LSB as well. The open items are
+listed with their reasons in `signoff/pending`, which `.ci/run` prints.
 
 The drawn core measures 753.5 um by 328.8 um (247,751 um2) and has zero
 DRC errors in both the KLayout and the Magic decks and an LVS match. Its
@@ -101,14 +122,30 @@ plot below was made by `layout/plot.py` from the layout that
 
 The twotone bench runs its four circuits as separate single-threaded
 ngspice processes. In the same CI run the circuit with the extracted core
-took 929 s at tt, which misses the target of 12 min while every core is
-busy, and the pair built from the block schematics took 603 s and 133 s.
-A run of the bench at tt with few other processes, on an earlier drawing
-of the comparator, took 574 s for the extracted circuit. The whole
-`.ci/run` took 29 min on 8 cores.
+took 1119 s at tt, which misses the target of 12 min while every core is
+busy, and the pair built from the block schematics took 836 s and 161 s.
+A run of the bench at tt with few other processes took 567 s for the
+extracted circuit (outside CI, commit 69979bb). Each model_im3 run makes
+six block runs side by side, of which the conversion run (288 s to 310 s
+at tt) and the threshold table (about 200 s) take the longest, then
+builds the model with Verilator (7 s), writes the 34,000,000-bit record
+(7 s) and reads it. model_gain's transistor chain took 387 s at tt. The
+whole `.ci/run` took 40 min 35 s on 8 cores, against an aim of 30 min;
+signoff's specification checks took 2338 s of it.
 
-The plots below were made by `doc/plots.py` from the twotone run at tt of
-the same CI run.
+The host estimate was timed with `/usr/bin/time -v` on the full records
+of a `make model` run at tt outside CI (commit 66e67da), as a benchmark and
+not as a test. Reading the 34,000,000 bits took 0.93 s with a peak of
+136 MB, and the analog record of the same length 0.57 s with 99 MB.
+
+The plots below were made by `doc/plots.py` from the bench folders of the
+same CI run. The first shows the model's record at tt with the dither
+subtracted and the host's reading of each line; the others come from the
+extracted core. The datasheet holds the rest.
+
+![Model record and the host's reading](doc/record_spectrum.png)
+
+![Gain and IM3 against input power](doc/gain_im3.png)
 
 ![IF spectrum](doc/twotone_spectrum.png)
 
@@ -130,7 +167,12 @@ The following table lists the tools and what each is used for.
 | Verilator | compiles the SystemVerilog controller for d_cosim |
 | Magic 8.3 | draws the core from the layout scripts; signoff extracts it |
 | Netgen, KLayout | LVS and DRC, run by signoff |
+| Verilator 5, g++ | also builds the channel model with the controller's RTL, and the controller's self-checking bench |
+| Icarus Verilog 13 | the controller's reset test |
+| Yosys with read_slang | lint synthesis of the controller (no latch), and synthesis in the stock flow |
+| OpenROAD and OpenROAD-flow-scripts | the controller through the stock sky130hd flow, from `$FLOW_HOME` |
 | tclsh 8.6 | command benches, measurement code and its tests |
+| Python 3 with numpy | the host estimate and its tests |
 | Python 3 with klayout and matplotlib | the layout plot and the datasheet plots, outside CI |
 | GNU make | the top-level commands |
 
@@ -145,14 +187,32 @@ The commands below run on a fresh machine from the project's root.
 | `make` | builds the controller, draws the core and runs the whole circuit at typical, printing its figures |
 | `make test` | runs the tests of the measurement and netlist code, builds the controller, draws the core, then runs `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the quad, the TIA, the comparator and the core into `build/layout` |
+| `make model` | runs the block runs at `CORNER` (tt by default), one full record of the channel model and the host's reading of it, outside CI |
+| `make flow` | runs the controller through the stock OpenROAD flow on its own |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make corners` | runs the whole circuit at all three corners, outside CI |
 
 `.ci/run` installs the packages it uses, calls `make test` and prints the
 pending list. The layout plot is made with
 `$PYTHON_EXE layout/plot.py build/layout/core.gds doc/core_layout.png`, and
-the two-tone plots with
-`python3 doc/plots.py RUN_FOLDER 'extracted core'`.
+the other plots with `python3 doc/plots.py build/signoff/bhavi/spec` after
+`make test`.
+
+`make model` takes the model's run parameters as plusargs in
+`MODEL_ARGUMENTS` and the record length in `MODEL_RECORD_LENGTH`; the block
+runs take their tone level from `+power_dbm`. For example,
+
+```
+make model CORNER=ss_cold MODEL_ARGUMENTS="+power_dbm=-20 +iip3_dbm=2 +clock_hz=16999954.1 +phase_seed=3"
+```
+
+prints the host's reading of the record (`host_im3_dbc`, the tones and the
+products), the analog reading of the model's IF (`analog_im3_dbc`) and the
+model's own figures. With the defaults at tt (commit 66e67da, outside CI)
+the host read -44.76 dBc against -44.02 dBc from the model's IF, with the
+tones at 0.316 and 0.313 of the dither's full scale. The plusargs and their defaults are listed in the
+datasheet, section 8. The host estimate reads a record file on its own as
+`python3 host/estimate.py FILE`.
 
 ## 5 Files
 
@@ -163,8 +223,11 @@ The files are laid out as below.
 | `cells/` | one SPICE subcircuit per block, and the top level `bhavi.spice` |
 | `layout/` | Magic Tcl scripts that draw the quad, the TIA, the comparator and the core, and the layout plot |
 | `rtl/` | SystemVerilog controller (`selftest`, `dither_lfsr`) and the d_cosim wrapper |
-| `benches/` | ngspice decks and Tcl command benches |
-| `lib/` | measurement code (`measure.tcl`), netlist splicing (`netlist.tcl`), shared bench steps (`bench.tcl`) and whole-circuit deck pieces (`circuit.tcl`) |
-| `tests/` | tests of the measurement and netlist code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the two configurations, the crossings configuration and the pending list |
+| `model/` | real-number SystemVerilog channel model, one module a step, and its Verilator harness (`record.cpp`) |
+| `host/` | the host estimate (`estimate.py`) and the dither codes it regenerates (`lfsr.py`) |
+| `flow/` | the controller's configuration and constraints for the stock OpenROAD flow |
+| `benches/` | ngspice decks, Tcl command benches, and the controller's bench (`logic_bench.cpp`) and reset test (`logic_reset.sv`) |
+| `lib/` | measurement code (`measure.tcl`), netlist splicing (`netlist.tcl`), shared bench steps (`bench.tcl`), whole-circuit deck pieces (`circuit.tcl`) and the model's block runs (`model.tcl`) |
+| `tests/` | tests of the measurement, netlist and host code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, the two configurations, the crossings and model-record configurations and the pending list |
 | `doc/` | datasheet, design review table, design notes and plot scripts |
