@@ -37,18 +37,8 @@ if {[catch {
     }
     close $handle
 
-    set sources {}
-    foreach source $model::sources {
-        lappend sources [file join $root $source]
-    }
-    file delete -force bench_obj
-    if {[catch {exec verilator --cc --exe --build -O2 --top-module channel \
-                    -GRECORD_LENGTH=$record_length --Mdir bench_obj -o logic_bench \
-                    {*}$sources [file join $root benches logic_bench.cpp] >& verilator.log}]
-        || ![file exists bench_obj/logic_bench]} {
-        error "the bench did not build; see [file join [pwd] verilator.log]"
-    }
-    if {[catch {exec bench_obj/logic_bench $record_length {*}[model::plusargs $parameters] \
+    set program [model::build $root $record_length benches/logic_bench.cpp logic_bench]
+    if {[catch {exec $program $record_length {*}[model::plusargs $parameters] \
                     >& logic_bench.log}]} {
         error "the bench stopped; see [file join [pwd] logic_bench.log]"
     }

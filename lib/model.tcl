@@ -498,25 +498,28 @@ proc model::plusargs {parameters} {
 # ---------------------------------------------------------------------------
 # Model build and record
 # ---------------------------------------------------------------------------
-# Builds the channel model with the controller's RTL in the working folder
-proc model::build {root record_length} {
+# Builds the channel model with the controller's RTL and a C++ harness in
+# the working folder; returns the program's path
+proc model::build {root record_length {harness model/record.cpp} {program record}} {
     variable sources
     set paths {}
     foreach source $sources {
         lappend paths [file join $root $source]
     }
-    file delete -force model_obj
+    set folder ${program}_obj
+    file delete -force $folder
     if {[catch {exec verilator --cc --exe --build -O2 --top-module channel \
-                    -GRECORD_LENGTH=$record_length --Mdir model_obj -o record \
-                    {*}$paths [file join $root model record.cpp] >& verilator.log}]
-        || ![file exists model_obj/record]} {
+                    -GRECORD_LENGTH=$record_length --Mdir $folder -o $program \
+                    {*}$paths [file join $root $harness] >& verilator.log}]
+        || ![file exists $folder/$program]} {
         error "the model did not build; see [file join [pwd] verilator.log]"
     }
+    return [file join $folder $program]
 }
 
 # One record: runs the model and returns what it printed as a dict
 proc model::record {name arguments} {
-    if {[catch {exec model_obj/record +bits=$name.bits +analog=$name.analog {*}$arguments >& $name.log}]} {
+    if {[catch {exec record_obj/record +bits=$name.bits +analog=$name.analog {*}$arguments >& $name.log}]} {
         error "the model's record $name failed; see [file join [pwd] $name.log]"
     }
     return [bench::printed_values $name.log]
