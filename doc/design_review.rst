@@ -57,7 +57,10 @@ would have broken a budget, and low where it touches a stretch row.
        driver's typical on-resistance, with the drivers sized for a small
        and matched on-resistance.
      - dac_static prints the major-carry DNL from all 256 levels at every
-       corner, held by the row dither_major_carry_dnl.
+       corner, held by the row dither_major_carry_dnl. The planted fault
+       narrow_leg_driver.patch, a leg driver's NMOS at the width of one
+       finger, moves it to -0.24 to -0.28 LSB and with it the static
+       levels that the model reads, and that row catches it.
    * - 4
      - res_high_po at 0.75% unit mismatch gives about 0.6 LSB of
        major-carry DNL, and all 15 model records must hold.

@@ -50,7 +50,14 @@ and sample, with the transistors (gain) and with its own analog IF (the
 host's IM3 reading). The verdicts are `SIGNOFF OPEN` for
 `signoff/bhavi.toml`, whose one failing row, lo_skew, stands on the pending
 list, and `SIGNOFF PASS` for `signoff/core.toml`. All four planted faults
-were caught.
+were caught, as listed below.
+
+| fault | slip | caught by |
+|---|---|---|
+| `small_miller.patch` | TIA Miller capacitors at a tenth of their area, schematic and layout | tia_pm_differential |
+| `narrow_leg_driver.patch` | DAC leg driver NMOS at the width of one finger, which moves the static levels the model reads | dither_major_carry_dnl |
+| `dropped_plate_via.patch` | the via4 to the quad's baseband capacitor top plates left out of the layout | LVS of the core (core.toml) |
+| `short_record.patch` | record counter that ends one bit early | logic_bench |
 
 The following table lists the rows of the specification and the project's
 own rows, each with its figure at every corner. Rows measured with
@@ -210,9 +217,9 @@ prints the host's reading of the record (`host_im3_dbc`, the tones and the
 products), the analog reading of the model's IF (`analog_im3_dbc`) and the
 model's own figures. With the defaults at tt (commit 66e67da, outside CI)
 the host read -44.76 dBc against -44.02 dBc from the model's IF, with the
-tones at 0.316 and 0.313 of the dither's full scale. The plusargs and their defaults are listed in the
-datasheet, section 8. The host estimate reads a record file on its own as
-`python3 host/estimate.py FILE`.
+tones at 0.316 and 0.313 of the dither's full scale. The plusargs and
+their defaults are listed in the datasheet, section 8. The host estimate
+reads a record file on its own as `python3 host/estimate.py FILE`.
 
 ## 5 Files
 
