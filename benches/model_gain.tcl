@@ -49,8 +49,8 @@ if {[catch {
 # Model and transistor gains
 # ---------------------------------------------------------------------------
 if {[catch {
-    model::build $root $record_length
-    set printed [model::record gain [concat [model::plusargs $parameters] +power_dbm=$tone_dbm]]
+    set program [model::build $root $record_length]
+    set printed [model::record $program gain [concat [model::plusargs $parameters] +power_dbm=$tone_dbm]]
     if {![dict exists $printed model_gain_db]} {
         error "the model printed no model_gain_db"
     }

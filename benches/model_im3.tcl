@@ -50,7 +50,7 @@ set top_gain_db   20.0
 cd $dir
 if {[catch {
     set parameters [model::block_runs $root $header $netlist $vdd $tone_dbm]
-    model::build $root $record_length
+    set program [model::build $root $record_length]
 } message]} {
     puts stderr "model_im3: $message"
     exit 1
@@ -65,8 +65,8 @@ set common [concat [model::plusargs $parameters] [list \
 
 # Error of one record: the bit reading less the analog one, and both
 proc record_error {name arguments {analog {}}} {
-    global root
-    set printed [model::record $name $arguments]
+    global root program
+    set printed [model::record $program $name $arguments]
     set bits [model::estimate $root $name.bits]
     if {$analog eq {}} {
         set analog [model::estimate $root $name.analog]

@@ -40,8 +40,8 @@ foreach argument $arguments {
 cd $dir
 if {[catch {
     set parameters [model::block_runs $root $header $netlist $vdd $tone_dbm]
-    model::build $root $record_length
-    set printed [model::record record [concat [model::plusargs $parameters] $arguments]]
+    set program [model::build $root $record_length]
+    set printed [model::record $program record [concat [model::plusargs $parameters] $arguments]]
     set bits [model::estimate $root record.bits]
     set analog [model::estimate $root record.analog]
 } message]} {

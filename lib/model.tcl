@@ -517,9 +517,9 @@ proc model::build {root record_length {harness model/record.cpp} {program record
     return [file join $folder $program]
 }
 
-# One record: runs the model and returns what it printed as a dict
-proc model::record {name arguments} {
-    if {[catch {exec record_obj/record +bits=$name.bits +analog=$name.analog {*}$arguments >& $name.log}]} {
+# One record of a built model: runs it and returns what it printed as a dict
+proc model::record {program name arguments} {
+    if {[catch {exec $program +bits=$name.bits +analog=$name.analog {*}$arguments >& $name.log}]} {
         error "the model's record $name failed; see [file join [pwd] $name.log]"
     }
     return [bench::printed_values $name.log]
