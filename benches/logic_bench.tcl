@@ -15,7 +15,8 @@ set record_length 34000000
 set parameters [dict create \
     port_real_ohm   75.0 \
     port_imag_ohm   0.0 \
-    conversion_gain 8.5 \
+    quad_siemens    0.0071 \
+    tia_ohm         1200.0 \
     tia_pole_hz     20.0e6 \
     network_pole_hz 30.0e6 \
     tia_offset_v    0.0 \

@@ -5,6 +5,7 @@
 set root [pwd]
 source [file join $root lib measure.tcl]
 source [file join $root lib bench.tcl]
+source [file join $root lib netlist.tcl]
 source [file join $root lib circuit.tcl]
 
 if {[catch {bench::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}} message]} {
@@ -29,18 +30,15 @@ set half [expr {$vdd / 2.0}]
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
-# Gain, IIP3, power and the decisions come from the circuit that signoff
-# supplies, whose core is the extraction once it is drawn. The sampler's
-# IIP3 loss compares two circuits built here from the block schematics,
-# one with the sampler and one with none connected at all.
+# Every circuit comes from the netlist that signoff supplies, whose core is
+# the extraction once it is drawn. The sampler's IIP3 loss compares the
+# clocked circuit with one that has no sampler connected at all: the LO
+# buffer and the same core with its comparator's devices taken out.
 if {[catch {
     set drawn [bench::core_is_drawn $netlist]
     set top [bench::top_level [file join $root cells bhavi.spice]]
     set supplied [join [list ".include $header" ".include $netlist" $top] \n]
-    set with_sampler [join [list ".include $header" \
-        [circuit::block_schematics $root {lo_buffer quad tia comparator core dither_dac}] $top] \n]
-    set without_sampler [join [list ".include $header" \
-        [circuit::block_schematics $root {lo_buffer quad tia}] [circuit::bare_top]] \n]
+    set without_sampler [join [list ".include $header" ".include $netlist" [circuit::bare_top $netlist]] \n]
 } message]} {
     puts stderr "twotone: $message"
     exit 1
@@ -80,15 +78,11 @@ dict set decks drawn_selftest [join [list \
     "* drawn_selftest.sp    BHAVI clocked, two tones at $selftest_dbm dBm" \
     $supplied [circuit::sources $vdd $selftest_dbm] [circuit::clocked_sampler $vdd] [circuit::instance] \
     [circuit::run_and_write $points drawn_selftest.txt "rfp rfn ifp ifn" $if_vectors]] \n]
-dict set decks schematic_sampler [join [list \
-    "* schematic_sampler.sp    block schematics, sampler clocked" \
-    $with_sampler [circuit::sources $vdd $tone_dbm] [circuit::clocked_sampler $vdd] [circuit::instance] \
-    [circuit::run_and_write $points schematic_sampler.txt "rfp rfn ifp ifn" $if_vectors]] \n]
-dict set decks schematic_bare [join [list \
-    "* schematic_bare.sp    block schematics, no sampler connected" \
+dict set decks drawn_bare [join [list \
+    "* drawn_bare.sp    LO buffer and core, no sampler connected" \
     $without_sampler [circuit::sources $vdd $tone_dbm] \
     "XA rfp rfn lo ifp ifn vdd 0 bare" \
-    [circuit::run_and_write $points schematic_bare.txt "rfp rfn ifp ifn" $if_vectors]] \n]
+    [circuit::run_and_write $points drawn_bare.txt "rfp rfn ifp ifn" $if_vectors]] \n]
 
 # ---------------------------------------------------------------------------
 # Runs
@@ -124,7 +118,7 @@ proc if_levels {record} {
 }
 
 if {[catch {
-    foreach name {drawn_main drawn_selftest schematic_sampler schematic_bare} level [list $tone_dbm $selftest_dbm $tone_dbm $tone_dbm] {
+    foreach name {drawn_main drawn_selftest drawn_bare} level [list $tone_dbm $selftest_dbm $tone_dbm] {
         set data($name) [measure::read_table $name.txt]
         set record($name) [measure::window $data($name) if $settle_s $window_s]
         set levels($name) [if_levels $record($name)]
@@ -212,9 +206,8 @@ puts [format "gain_db = %.3f"                     $gain_db]
 puts [format "iip3_dbm = %.3f"                    $iip3(drawn_main)]
 puts [format "iip3_selftest_dbm = %.3f"           $iip3(drawn_selftest)]
 puts [format "selftest_iip3_delta_db = %.3f"      [expr {$iip3(drawn_selftest) - $iip3(drawn_main)}]]
-puts [format "iip3_schematic_sampler_dbm = %.3f"  $iip3(schematic_sampler)]
-puts [format "iip3_schematic_bare_dbm = %.3f"     $iip3(schematic_bare)]
-puts [format "sampler_iip3_loss_db = %.3f"        [expr {$iip3(schematic_bare) - $iip3(schematic_sampler)}]]
+puts [format "iip3_bare_dbm = %.3f"               $iip3(drawn_bare)]
+puts [format "sampler_iip3_loss_db = %.3f"        [expr {$iip3(drawn_bare) - $iip3(drawn_main)}]]
 puts [format "power_mw = %.3f"                    $power_mw]
 puts [format "sampler_errors = %d"                $sampler_errors]
 puts [format "sampler_wrong_bits = %d"            [dict get $verdict bits]]

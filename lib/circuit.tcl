@@ -45,15 +45,48 @@ proc circuit::block_schematics {root names} {
     return [join $texts \n]
 }
 
-# Circuit with no sampler: LO buffer, quad and TIA only
-proc circuit::bare_top {} {
-    return {
+# The core of a netlist with its comparator taken out: every device with a
+# node on one of the comparator's inner nets or on a sampler port goes, so
+# the wiring of the IF tracks to the comparator stays. Inner nets take the
+# extraction's names for the schematic core too.
+proc circuit::bare_core {netlist} {
+    set sampler_ports {dp dn clk bit}
+    set lines [netlist::logical_lines [netlist::load $netlist]]
+    set header [lindex [netlist::subcircuit $lines core] 0]
+    set kept {}
+    set removed 0
+    foreach line [netlist::flatten $lines core] {
+        set device [netlist::device $line]
+        if {[dict size $device]} {
+            set nodes [dict get $device nodes]
+            set on_sampler [expr {[lsearch -glob $nodes xcomparator_*] >= 0}]
+            foreach port $sampler_ports {
+                if {$port in $nodes} {
+                    set on_sampler 1
+                }
+            }
+            if {$on_sampler} {
+                incr removed
+                continue
+            }
+        }
+        lappend kept $line
+    }
+    if {$removed == 0} {
+        error "no comparator device found in the core of $netlist"
+    }
+    set ports [lmap port [netlist::ports $header] {expr {$port in $sampler_ports ? [continue] : $port}}]
+    return [join [list ".subckt core_bare $ports" {*}$kept ".ends core_bare"] \n]
+}
+
+# Circuit with no sampler: the LO buffer and the bare core
+proc circuit::bare_top {netlist} {
+    return [join [list [bare_core $netlist] {
 .subckt bare rfp rfn lo ifp ifn vdd vss
 XLO_BUFFER  lo lop lon vdd vss                 lo_buffer
-XQUAD       rfp rfn lop lon bbp bbn vss        quad
-XTIA        bbp bbn ifp ifn vdd vss            tia
+XCORE       rfp rfn lop lon ifp ifn vdd vss    core_bare
 .ends bare
-}
+}] \n]
 }
 
 # ---------------------------------------------------------------------------

@@ -27,6 +27,7 @@ namespace eval model {
         model/dither_levels.sv
         model/comparator_noise.sv
         model/comparator_decision.sv
+        model/channel_front.sv
         model/channel.sv
         rtl/dither_lfsr.sv
         rtl/selftest.sv
@@ -72,24 +73,66 @@ proc model::cut {text first second} {
 # ---------------------------------------------------------------------------
 # Block decks
 # ---------------------------------------------------------------------------
+# The core with a meter in each lead from the quad to the TIA: every
+# device joining a baseband net to the TIA's summing node (its input
+# resistor, and the wiring between them) moves to a new TIA input net, and
+# a zero-volt source joins the two. Inner nets take the extraction's names
+# for the schematic core too, so both are spliced alike. Extra ports
+# expose nets to the bench.
+proc model::metered_core {netlist name {extra {}}} {
+    set lines [netlist::logical_lines [netlist::load $netlist]]
+    set header [lindex [netlist::subcircuit $lines core] 0]
+    set body [netlist::flatten $lines core]
+    set nodes [netlist::nodes $header $body]
+    foreach net [concat {bbp bbn xtia_sum_p xtia_sum_n} $extra] {
+        if {$net ni {tia_input_p tia_input_n} && [lsearch -exact $nodes $net] < 0} {
+            error "net $net not found in the core"
+        }
+    }
+    foreach {baseband sum input} {bbp xtia_sum_p tia_input_p bbn xtia_sum_n tia_input_n} {
+        if {[lsearch -exact $nodes $input] >= 0} {
+            error "net $input already exists in the core"
+        }
+        lassign [netlist::split_between $body $baseband $sum $input] body kinds
+        if {[llength [lsearch -all -exact $kinds resistor]] != 1} {
+            error "expected one resistor from $baseband to $sum, found: $kinds"
+        }
+    }
+    regsub -nocase {^(\s*\.subckt\s+)core\M} $header "\\1$name" header
+    return [join [list "$header $extra" {*}$body \
+        "VQUADP bbp tia_input_p 0" \
+        "VQUADN bbn tia_input_n 0" \
+        ".ends $name"] \n]
+}
+
 # The quad in its surroundings, driven by the LO buffer and loaded by the
-# TIA and the stopped comparator's network, with one tone at the port
-proc model::conversion_deck {supplied vdd dbm tap_p tap_n} {
+# TIA and the stopped comparator's network, with one tone at the port; the
+# port current flows through VMETER and the quad's output current through
+# the metered core's leads
+proc model::conversion_deck {header netlist root vdd dbm} {
     variable settle_s
     variable window_s
     variable points
+    set top [bench::top_level [file join $root cells bhavi.spice]]
+    if {[regsub -line -nocase {^(\s*XCORE\s.*\s)core\s*$} $top {\1core_metered} top] != 1} {
+        error "no XCORE line ending in core in the top level"
+    }
+    set meter_p v.xa.xcore.vquadp
+    set meter_n v.xa.xcore.vquadn
     set vectors [list \
         rf      "v(rfp) - v(rfn)" \
         current "i(VMETER)" \
+        quad    "i($meter_p) - i($meter_n)" \
         if      "v(ifp) - v(ifn)" \
-        tap_if  "v($tap_p) - v($tap_n)"]
+        tap_if  "v(xa.xcore.xcomparator_tap_inp) - v(xa.xcore.xcomparator_tap_inn)"]
+    set saves "rfp rfn ifp ifn xa.xcore.xcomparator_tap_inp xa.xcore.xcomparator_tap_inn vmeter#branch $meter_p#branch $meter_n#branch"
     return [join [list \
         "* conversion.sp    quad with its TIA load, one tone at $dbm dBm" \
-        $supplied \
+        ".include $header" ".include $netlist" \
+        [metered_core $netlist core_metered] $top \
         [circuit::sources $vdd $dbm [list $circuit::tone_low_hz]] \
         [circuit::stopped_sampler] [circuit::instance] \
-        [circuit::run_and_write $points conversion.txt \
-            "rfp rfn ifp ifn $tap_p $tap_n vmeter#branch" $vectors $settle_s $window_s]] \n]
+        [circuit::run_and_write $points conversion.txt $saves $vectors $settle_s $window_s]] \n]
 }
 
 # The whole chain clocked through the controller, one tone at the port
@@ -108,27 +151,21 @@ proc model::chain_deck {supplied vdd dbm} {
 
 # IF shaping: current into the TIA's inputs with the quad in one LO phase
 # and the RF port open, read at the IF and at the comparator's taps. The
-# port is left open because its DC blocks would shape the response.
+# port is left open because its DC blocks would shape the response. The
+# test current enters on the TIA's side of the meters, and the current
+# that the quad's side takes back is read through them, so the
+# transimpedance is the IF over the current that the TIA itself takes.
 proc model::shaping_deck {header netlist vdd frequencies} {
-    set lines [netlist::logical_lines [netlist::load $netlist]]
-    set core_header [lindex [netlist::subcircuit $lines core] 0]
-    set body [netlist::flatten $lines core]
-    set nodes [netlist::nodes $core_header $body]
-    foreach net {bbp bbn xcomparator_tap_inp xcomparator_tap_inn} {
-        if {[lsearch -exact $nodes $net] < 0} {
-            error "net $net not found in the core"
-        }
-    }
-    regsub -nocase {^(\s*\.subckt\s+)core\M} $core_header {\1core_probed} core_header
-    set probed [join [list "$core_header bbp bbn xcomparator_tap_inp xcomparator_tap_inn" \
-        {*}$body ".ends core_probed"] \n]
+    set probed [metered_core $netlist core_probed \
+        {tia_input_p tia_input_n xcomparator_tap_inp xcomparator_tap_inn}]
 
     set runs {}
     set index 0
     foreach hz $frequencies {
         lappend runs "ac lin 1 $hz $hz" \
-            "let tia = v(ifp) - v(ifn)" \
-            "let network = (v(tap_p) - v(tap_n)) / tia" \
+            "let into_tia = 1 + i(v.xcore.vquadp) - i(v.xcore.vquadn)" \
+            "let tia = (v(ifp) - v(ifn)) / into_tia" \
+            "let network = (v(tap_p) - v(tap_n)) / (v(ifp) - v(ifn))" \
             "let tia_real_$index = real(tia)" \
             "let tia_imag_$index = imag(tia)" \
             "let network_real_$index = real(network)" \
@@ -156,10 +193,10 @@ VCLK    clk       0         0
 VDITHER dither    0         $third
 RDP     dither    dp        3k
 RDN     dither    dn        3k
-* differential test current into the TIA's inputs
-IBBP    0         bbp       dc 0 ac 0.5
-IBBN    bbn       0         dc 0 ac 0.5
-XCORE   rfp rfn lop lon dp dn clk ifp ifn bit vdd 0 bbp bbn tap_p tap_n core_probed
+* differential test current into the TIA's inputs, 1 A from side to side
+IBBP    0         tia_p     dc 0 ac 0.5
+IBBN    tia_n     0         dc 0 ac 0.5
+XCORE   rfp rfn lop lon dp dn clk ifp ifn bit vdd 0 tia_p tia_n tap_p tap_n core_probed
 
 .control
 set num_threads=1
@@ -316,31 +353,35 @@ proc model::pole_hz {low high low_hz high_hz} {
     return [expr {($span + sqrt($discriminant)) / (2.0 * $ratio)}]
 }
 
-# Port impedance, conversion gain at the low tone, tap tone and TIA offset
-# from the conversion run
+# Port impedance, the quad's transconductance from the port voltage to its
+# IF current into the TIA, tap tone and TIA offset from the conversion run.
+# The IF at the TIA's output is kept for the report only; no parameter is
+# taken from it.
 proc model::conversion_figures {table} {
     variable settle_s
     variable window_s
     set bin_rf [expr {round($circuit::tone_low_hz * $window_s)}]
     set bin_if [expr {round(($circuit::tone_low_hz - $circuit::lo_hz) * $window_s)}]
-    foreach name {rf current if tap_if} {
+    foreach name {rf current quad if tap_if} {
         set record($name) [measure::window $table $name $settle_s $window_s]
     }
     set port_v [phasor $record(rf) $bin_rf]
     set port_a [phasor $record(current) $bin_rf]
     set impedance [divide $port_v $port_a]
-    set if_v [measure::amplitude $record(if) $bin_if]
+    set quad_a [measure::amplitude $record(quad) $bin_if]
     return [dict create \
         port_real_ohm [lindex $impedance 0] \
         port_imag_ohm [lindex $impedance 1] \
         port_v        [magnitude $port_v] \
-        if_v          $if_v \
+        quad_a        $quad_a \
+        quad_siemens  [expr {$quad_a / [magnitude $port_v]}] \
+        stopped_if_v  [measure::amplitude $record(if) $bin_if] \
         tap_v         [measure::amplitude $record(tap_if) $bin_if] \
-        gain          [expr {$if_v / [magnitude $port_v]}] \
         tia_offset_v  [bench::mean $record(if)]]
 }
 
-# TIA pole, network pole and network attenuation from the shaping run
+# TIA transimpedance on its plateau and pole, network pole and network
+# attenuation from the shaping run
 proc model::shaping_figures {log} {
     variable low_hz
     variable shaping_hz
@@ -358,6 +399,7 @@ proc model::shaping_figures {log} {
         }
     }
     return [dict create \
+        tia_ohm         [magnitude $response(tia,0)] \
         tia_pole_hz     [pole_hz $response(tia,0) $response(tia,1) $low_hz $shaping_hz] \
         network_pole_hz [pole_hz $response(network,0) $response(network,1) $low_hz $shaping_hz] \
         attenuation     [magnitude $response(network,0)]]
@@ -447,29 +489,34 @@ proc model::noise_volts {density_path integration_s} {
 # ---------------------------------------------------------------------------
 # Block runs of one corner and sample
 # ---------------------------------------------------------------------------
+# Decks of the analog front: the quad's conversion and the TIA's and
+# network's shaping
+proc model::front_decks {root header netlist vdd dbm} {
+    return [dict create \
+        conversion [conversion_deck $header $netlist $root $vdd $dbm] \
+        shaping    [shaping_deck $header $netlist $vdd [list $model::low_hz $model::shaping_hz]]]
+}
+
+# Parameters of the analog front from its finished runs
+proc model::front_parameters {} {
+    set parameters [conversion_figures [measure::read_table conversion.txt]]
+    return [dict merge $parameters [shaping_figures shaping.log]]
+}
+
 # Runs the blocks side by side with any extra decks given, writes the
 # model's tables in the working folder, and returns the parameters
 proc model::block_runs {root header netlist vdd dbm {extra {}}} {
-    set drawn [bench::core_is_drawn $netlist]
-    set top [bench::top_level [file join $root cells bhavi.spice]]
-    set supplied [join [list ".include $header" ".include $netlist" $top] \n]
-    set tap_p [bench::core_net $drawn xa.xcore comparator tap_inp]
-    set tap_n [bench::core_net $drawn xa.xcore comparator tap_inn]
-
-    set decks [dict create \
-        conversion  [conversion_deck $supplied $vdd $dbm $tap_p $tap_n] \
-        shaping     [shaping_deck $header $netlist $vdd [list $model::low_hz $model::shaping_hz]] \
+    set decks [dict merge [front_decks $root $header $netlist $vdd $dbm] [dict create \
         dac         [dac_deck $root $header $netlist $vdd] \
         threshold   [threshold_deck $root $header $netlist $vdd] \
         integration [integration_deck $root $header $vdd] \
-        noise       [noise_deck $root $header $vdd]]
+        noise       [noise_deck $root $header $vdd]]]
     dict for {name deck} $extra {
         dict set decks $name $deck
     }
     set seconds [bench::run_ngspice_parallel $decks]
 
-    set parameters [conversion_figures [measure::read_table conversion.txt]]
-    set parameters [dict merge $parameters [shaping_figures shaping.log]]
+    set parameters [front_parameters]
     write_dac_levels dac_levels.txt model_dac_levels.txt
     dict set parameters full_scale_v [write_threshold_table threshold_table.txt model_threshold_table.txt]
     set integration [bench::printed_values integration.log]
@@ -478,41 +525,47 @@ proc model::block_runs {root header netlist vdd dbm {extra {}}} {
     }
     dict set parameters integration_s [dict get $integration integration_s]
     dict set parameters noise_v [noise_volts noise_density.txt [dict get $integration integration_s]]
-
-    # conversion gain referred to the IF's plateau through the TIA's pole
-    set ratio [expr {($circuit::tone_low_hz - $circuit::lo_hz) / [dict get $parameters tia_pole_hz]}]
-    dict set parameters conversion_gain [expr {[dict get $parameters gain] * sqrt(1.0 + $ratio * $ratio)}]
     dict set parameters seconds $seconds
     return $parameters
 }
 
-# Plusargs of the model for a set of parameters
-proc model::plusargs {parameters} {
-    set arguments [list +dac_levels=model_dac_levels.txt +threshold_table=model_threshold_table.txt]
-    foreach name {port_real_ohm port_imag_ohm conversion_gain tia_pole_hz network_pole_hz tia_offset_v noise_v} {
+# Plusargs of the analog front, and of the whole model with its tables
+proc model::front_plusargs {parameters} {
+    set arguments {}
+    foreach name {port_real_ohm port_imag_ohm quad_siemens tia_ohm tia_pole_hz network_pole_hz} {
         lappend arguments [format "+%s=%.9g" $name [dict get $parameters $name]]
     }
     return $arguments
+}
+
+proc model::plusargs {parameters} {
+    set arguments [list +dac_levels=model_dac_levels.txt +threshold_table=model_threshold_table.txt]
+    foreach name {tia_offset_v noise_v} {
+        lappend arguments [format "+%s=%.9g" $name [dict get $parameters $name]]
+    }
+    return [concat $arguments [front_plusargs $parameters]]
 }
 
 # ---------------------------------------------------------------------------
 # Model build and record
 # ---------------------------------------------------------------------------
 # Builds the channel model with the controller's RTL and a C++ harness in
-# the working folder; returns the program's path
-proc model::build {root record_length {harness model/record.cpp} {program record}} {
+# the working folder; returns the program's path. The analog front alone
+# has no record, so it takes no length.
+proc model::build {root record_length {harness model/record.cpp} {program record} {top channel}} {
     variable sources
+    set length [expr {$top eq "channel" ? [list -GRECORD_LENGTH=$record_length] : {}}]
     set paths {}
     foreach source $sources {
         lappend paths [file join $root $source]
     }
     set folder ${program}_obj
     file delete -force $folder
-    if {[catch {exec verilator --cc --exe --build -O2 --top-module channel \
-                    -GRECORD_LENGTH=$record_length --Mdir $folder -o $program \
-                    {*}$paths [file join $root $harness] >& verilator.log}]
+    if {[catch {exec verilator --cc --exe --build -O2 --top-module $top \
+                    {*}$length --Mdir $folder -o $program \
+                    {*}$paths [file join $root $harness] >& $program.verilator.log}]
         || ![file exists $folder/$program]} {
-        error "the model did not build; see [file join [pwd] verilator.log]"
+        error "the model did not build; see [file join [pwd] $program.verilator.log]"
     }
     return [file join $folder $program]
 }

@@ -48,8 +48,9 @@ check "a leading response fails"   [fails_with {model::pole_hz $high $low 10.0e3
 # ---------------------------------------------------------------------------
 # Conversion run
 # ---------------------------------------------------------------------------
-# Port at 436 MHz with 40 mV across 80 - j20 ohm, and an IF tone of
-# 300 mV at 2 MHz with 5 mV of offset, in the run's window
+# Port at 436 MHz with 40 mV across 80 - j20 ohm, the quad's IF current
+# of 280 uA, and an IF tone of 300 mV at 2 MHz with 5 mV of offset, in the
+# run's window
 set window_s $model::window_s
 set settle_s $model::settle_s
 set points 4096
@@ -58,15 +59,16 @@ set port_v 0.040
 set impedance {80.0 -20.0}
 set current_a [expr {$port_v / hypot(80.0, -20.0)}]
 set lag [expr {atan2(-20.0, 80.0)}]
-set lines [list "time rf current if tap_if"]
+set lines [list "time rf current quad if tap_if"]
 set count [expr {round(($settle_s + $window_s) / $step)}]
 for {set n 0} {$n < $count} {incr n} {
     set t [expr {$n * $step}]
     set rf_phase [expr {2.0 * $pi * $circuit::tone_low_hz * $t}]
     set if_phase [expr {2.0 * $pi * ($circuit::tone_low_hz - $circuit::lo_hz) * $t}]
-    lappend lines [format "%.12e %.9e %.9e %.9e %.9e" $t \
+    lappend lines [format "%.12e %.9e %.9e %.9e %.9e %.9e" $t \
         [expr {$port_v * cos($rf_phase)}] \
         [expr {$current_a * cos($rf_phase - $lag)}] \
+        [expr {280.0e-6 * sin($if_phase)}] \
         [expr {0.005 + 0.300 * cos($if_phase)}] \
         [expr {0.075 * cos($if_phase)}]]
 }
@@ -74,9 +76,37 @@ write conversion.txt [join $lines \n]\n
 set figures [model::conversion_figures [measure::read_table conversion.txt]]
 check "port resistance"            [near [dict get $figures port_real_ohm] 80.0 1e-3]
 check "port reactance and its sign" [near [dict get $figures port_imag_ohm] -20.0 1e-3]
-check "conversion gain"            [near [dict get $figures gain] 7.5 1e-6]
+check "quad transconductance"      [near [dict get $figures quad_siemens] 7.0e-3 1e-9]
+check "IF of the stopped run"      [near [dict get $figures stopped_if_v] 0.300 1e-6]
 check "tap tone"                   [near [dict get $figures tap_v] 0.075 1e-6]
 check "TIA offset"                 [near [dict get $figures tia_offset_v] 0.005 1e-6]
+set handle [open conversion.txt]
+set rows [split [string trim [read $handle]] \n]
+close $handle
+write no_quad.txt [join [lmap row $rows {join [lreplace $row 3 3] " "}] \n]\n
+check "a run without the quad's current fails" \
+    [fails_with {model::conversion_figures [measure::read_table no_quad.txt]} "*"]
+
+# Shaping run: 1200 ohm with its pole at 20 MHz, and a network of 0.25
+# with its pole at 40 MHz
+set tia_low   [one_pole 1200.0 20.0e6 10.0e3]
+set tia_high  [one_pole 1200.0 20.0e6 2.0e6]
+set net_low   [one_pole 0.25 40.0e6 10.0e3]
+set net_high  [one_pole 0.25 40.0e6 2.0e6]
+set lines {}
+foreach index {0 1} tia [list $tia_low $tia_high] network [list $net_low $net_high] {
+    lappend lines "tia_real_$index = [lindex $tia 0]" "tia_imag_$index = [lindex $tia 1]" \
+        "network_real_$index = [lindex $network 0]" "network_imag_$index = [lindex $network 1]"
+}
+write shaping.log [join $lines \n]\n
+set figures [model::shaping_figures shaping.log]
+check "TIA transimpedance on its plateau" [near [dict get $figures tia_ohm] 1200.0 0.01]
+check "TIA pole"                   [near [dict get $figures tia_pole_hz] 20.0e6 1e3]
+check "network pole"               [near [dict get $figures network_pole_hz] 40.0e6 2e3]
+check "network attenuation"        [near [dict get $figures attenuation] 0.25 1e-4]
+write short_shaping.log [join [lrange $lines 0 5] \n]\n
+check "a shaping run without its second line fails" \
+    [fails_with {model::shaping_figures short_shaping.log} "*missing*"]
 
 # ---------------------------------------------------------------------------
 # Tables for the model
