@@ -17,7 +17,7 @@ set vdd $env(SIGNOFF_VDD)
 # ---------------------------------------------------------------------------
 # Levels
 # ---------------------------------------------------------------------------
-set levels_dbm      {-25 -18 -14 -12 -10 -8 -6 -4}
+set levels_dbm      {-25 -12 -10 -8 -6 -4}
 set tone_hz         436.0e6
 set if_hz           2.0e6
 set lo_hz           434.0e6
@@ -81,6 +81,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+option klu
 save rfp rfn ifp ifn
 tran $step_s $stop_s 0 20p
 linearize

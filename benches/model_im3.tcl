@@ -79,6 +79,8 @@ if {[catch {
 
     # tone over the dither's full scale, model against transistors, in the
     # IF input's plane
+    set headroom [model::headroom $parameters model_threshold_table.txt]
+
     set transistor_ratio [expr {[dict get $parameters tap_v] / [dict get $parameters attenuation] \
                                 / [dict get $parameters full_scale_v]}]
     set model_ratio [dict get $printed model_tone_over_full_scale]
@@ -117,6 +119,10 @@ puts [format "model_noise_lsb = %.4f"                  [dict get $printed model_
 puts [format "model_gain_db = %.3f"                    [dict get $printed model_gain_db]]
 puts [format "full_scale_v = %.4f"                     [dict get $parameters full_scale_v]]
 puts [format "tia_offset_mv = %.3f"                    [expr {1e3 * [dict get $parameters tia_offset_v]}]]
+puts [format "headroom_margin_mv = %.2f"               [expr {1e3 * [dict get $headroom margin_v]}]]
+puts [format "if_peak_mv = %.2f"                       [expr {1e3 * [dict get $headroom peak_v]}]]
+puts [format "threshold_centre_mv = %.2f"              [expr {1e3 * [dict get $headroom centre_v]}]]
+puts [format "threshold_half_range_mv = %.2f"          [expr {1e3 * [dict get $headroom half_range_v]}]]
 puts [format "integration_ns = %.3f"                   [expr {1e9 * [dict get $parameters integration_s]}]]
 if {[dict size $extras]} {
     set worst_phase 0.0

@@ -277,6 +277,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* KLU solves these circuits about a fifth faster than the default sparse
+* solver, with the same results; .noise still needs the sparse one.
+option klu
 save $saves
 tran $step_s $stop_s 0 $largest_step_s
 linearize

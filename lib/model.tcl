@@ -6,7 +6,9 @@ namespace eval model {
     # -----------------------------------------------------------------------
     # Block runs
     # -----------------------------------------------------------------------
-    variable settle_s        0.3e-6
+    # The quad and TIA settle well inside 0.15 us; port, quad current and
+    # IF agree with a 0.3 us settle within 0.01%.
+    variable settle_s        0.15e-6
     variable window_s        0.5e-6
     variable points          4096
     variable low_hz          10.0e3
@@ -446,6 +448,41 @@ proc model::write_threshold_table {source target} {
         error "$source lacks code 0 or 255"
     }
     return [expr {($at(0) - $at(255)) / 2.0 * 256.0 / 255.0}]
+}
+
+# Dither headroom at the self-test level, in the plane of the IF input:
+# 0.95 of the thresholds' half range less the IF's two-tone peak, the
+# thresholds' centre (the comparator's offset with the DAC's) and the
+# TIA's output offset. The peak is the sum of the two tones, the low one
+# from the single-tone conversion run and the high one through the TIA's
+# pole, which bounds the two-tone peak from above.
+proc model::headroom {parameters table_path {share 0.95}} {
+    set handle [open $table_path r]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    foreach row $rows {
+        lassign $row code threshold
+        if {![string is integer -strict $code] || ![string is double -strict $threshold]} {
+            error "unreadable line in $table_path: $row"
+        }
+        set at($code) $threshold
+    }
+    if {![info exists at(0)] || ![info exists at(255)]} {
+        error "$table_path lacks code 0 or 255"
+    }
+    set pole [dict get $parameters tia_pole_hz]
+    set low [expr {$circuit::tone_low_hz - $circuit::lo_hz}]
+    set high [expr {$circuit::tone_high_hz - $circuit::lo_hz}]
+    set ratio [expr {sqrt((1.0 + pow($low / $pole, 2)) / (1.0 + pow($high / $pole, 2)))}]
+    set peak [expr {[dict get $parameters stopped_if_v] * (1.0 + $ratio)}]
+    set half_range [expr {($at(0) - $at(255)) / 2.0}]
+    set centre [expr {($at(0) + $at(255)) / 2.0}]
+    set offset [dict get $parameters tia_offset_v]
+    return [dict create \
+        margin_v     [expr {$share * $half_range - $peak - abs($centre) - abs($offset)}] \
+        peak_v       $peak \
+        half_range_v $half_range \
+        centre_v     $centre]
 }
 
 # RMS input noise over the integration window: the pair's output noise

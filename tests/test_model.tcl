@@ -155,4 +155,34 @@ check "twice the window, 3 dB less" [near [model::noise_volts white.txt 2.0e-9] 
 write sparse.txt [join [lrange $lines 0 4] \n]\n
 check "too few noise points fail"  [fails_with {model::noise_volts sparse.txt 1.0e-9} "*too few*"]
 
+# ---------------------------------------------------------------------------
+# Dither headroom
+# ---------------------------------------------------------------------------
+# Thresholds from +0.51 V at code 0 to -0.49 V at code 255, a 200 mV tone
+# with the TIA's pole at 20 MHz, and 3 mV of TIA offset
+set lines {}
+for {set code 0} {$code < 256} {incr code 17} {
+    lappend lines "$code [expr {0.51 - $code / 255.0}]"
+}
+write headroom_table.txt [join $lines \n]\n
+set front [dict create stopped_if_v 0.200 tia_pole_hz 20.0e6 tia_offset_v -0.003]
+set ratio [expr {sqrt((1.0 + 0.01) / (1.0 + 0.015625))}]
+set expected [expr {0.95 * 0.5 - 0.2 * (1.0 + $ratio) - 0.01 - 0.003}]
+set figures [model::headroom $front headroom_table.txt]
+check "headroom margin"            [near [dict get $figures margin_v] $expected 1e-9]
+check "two-tone peak"              [near [dict get $figures peak_v] [expr {0.2 * (1.0 + $ratio)}] 1e-9]
+check "thresholds' centre"         [near [dict get $figures centre_v] 0.01 1e-9]
+set lines {}
+for {set code 0} {$code < 256} {incr code 17} {
+    lappend lines "$code [expr {0.49 - $code / 255.0}]"
+}
+write headroom_low.txt [join $lines \n]\n
+dict set front tia_offset_v 0.003
+check "centre and offset of either sign" \
+    [near [dict get [model::headroom $front headroom_low.txt] margin_v] $expected 1e-9]
+write headroom_short.txt [join [lrange $lines 0 14] \n]\n
+check "a table without code 255 fails" [fails_with {model::headroom $front headroom_short.txt} "*code 0 or 255*"]
+write headroom_garbled.txt [join [lreplace $lines 3 3 "51 none"] \n]\n
+check "a garbled table fails"      [fails_with {model::headroom $front headroom_garbled.txt} "*unreadable*"]
+
 finish model
