@@ -170,6 +170,17 @@ set track [dict create sum_p 97.9 sum_n 98.9 bias_p 99.9 bias_n 100.9 \
 set rail_y      106.0
 set vss_bus_y   105.0
 set top_y       186.0
+# The sums run on metal 5 spines beside the axis, sum_n above and sum_p
+# below, from Rin to Cf. Over the Miller capacitors the spines narrow to
+# keep off the first-stage plates.
+set spine_left  2.0
+set spine_right 412.0
+set spine_near  2.0
+set spine_far   22.0
+set spine_notch {242.0 272.0 10.0}
+set spine_side  [dict create sum_n 1 sum_p -1]
+set tap_y       12.0
+set tap_height  16.0
 
 # ---------------------------------------------------------------------------
 # Input pair
@@ -260,17 +271,33 @@ foreach row {top bottom} sign {1 -1} {
     }
 }
 
-# middle and band gate tracks, joined at the left of the pair
-wire_h metal2 [expr {$pair_x - 26.8}] [expr {$pair_x + 23.5}] 1.0 0.4
-wire_h metal2 [expr {$pair_x - 26.8}] [expr {$pair_x + 23.5}] -1.0 0.4
-wire_h metal2 [expr {$pair_x - 28.3}] [expr {$pair_x + 23.5}] 0.0 0.4
-foreach y {1.0 -1.0} { via 2 [expr {$pair_x - 26.5}] $y }
-via 2 [expr {$pair_x - 28.0}] 0.0
-wire_v metal3 [expr {$pair_x - 26.5}] -98.1 98.1 0.4
-wire_v metal3 [expr {$pair_x - 28.0}] -99.1 99.1 0.4
-foreach sign {1 -1} {
-    via 2 [expr {$pair_x - 26.5}] [expr {$sign * [dict get $track sum_p]}]
-    via 2 [expr {$pair_x - 28.0}] [expr {$sign * [dict get $track sum_n]}]
+# middle and band gate tracks across the pair only
+foreach y [list 1.0 -1.0 0.0 [dict get $track sum_p] [dict get $track sum_n]] {
+    foreach sign {1 -1} {
+        wire_h metal2 [expr {$pair_x - 24.0}] [expr {$pair_x + 24.0}] [expr {$sign * $y}] 0.4
+    }
+}
+
+# Gate lanes: metal 4 over the pair, sum_p and sum_n in turn at a 4 um
+# pitch. Each lane drops to its net's bands and middle tracks and rises
+# to its spine, so no gate lies more than 4 um of metal 2 from a lane.
+# Lanes at a 2 um pitch added 0.4 pF between the sums.
+for {set i 0} {$i < 6} {incr i} {
+    foreach net {sum_p sum_n} offset {0.0 4.0} {
+        set x [expr {$pair_x - 22.0 + 8.0 * $i + $offset}]
+        set band [dict get $track $net]
+        wire_v metal4 $x -99.3 99.3 1.2
+        foreach sign {1 -1} { stack 2 4 $x [expr {$sign * $band}] 1.0 0.28 }
+        if {$net eq "sum_p"} {
+            via 2 $x 1.0 1.0 0.28
+            via 2 $x -1.0 1.0 0.28
+            paint_box metal3 [expr {$x - 0.5}] -1.2 [expr {$x + 0.5}] 1.2
+            via 3 $x 0.0 1.0 2.4
+        } else {
+            stack 2 4 $x 0.0 1.0 0.28
+        }
+        via 4 $x [expr {[dict get $spine_side $net] * $tap_y}] 1.18 $tap_height
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -464,12 +491,13 @@ via 1 5.4 6.8 1.0 0.26
 via 1 10.6 -6.8 1.0 0.26
 wire_h metal2 0.0 5.9 6.8 0.4
 wire_h metal2 0.0 11.1 -6.8 0.4
-stack 1 3 5.4 -5.6 1.0 0.3
-stack 1 3 10.6 5.6 1.0 0.3
-wire_v metal3 5.4 [expr {-[dict get $track sum_p]}] -5.4 0.6
-wire_v metal3 10.6 5.4 [dict get $track sum_n] 0.6
-foreach x {5.4 10.6} net {sum_p sum_n} sign {-1 1} {
-    via 2 $x [expr {$sign * [dict get $track $net]}]
+# Each sum end rises across the full head, metal 3 then steps toward the
+# axis, clear of the inn lane under the left stripe, and rises to its spine.
+foreach x {5.4 10.6} net {sum_p sum_n} {
+    set sign [dict get $spine_side $net]
+    stack 1 3 $x [expr {$sign * 5.6}] 4.0 0.6
+    paint_box metal3 [expr {$x - 2.0}] [expr {$sign * 5.6}] [expr {$x + 2.0}] [expr {$sign * 2.6}]
+    stack 3 5 $x [expr {$sign * 3.2}] 4.0 1.18
 }
 
 # ---------------------------------------------------------------------------
@@ -496,21 +524,19 @@ foreach y {46.5 15.5 -15.5 -46.5} {
     # right bottom plate to the sum_p bus in metal 3
     wire_h metal3 [expr {$shunt_right + 14.0}] 82.0 $y 2.0
 }
-wire_v metal4 15.7 -98.3 98.3 1.0
-wire_v metal3 48.2 -99.3 99.3 0.8
-wire_v metal3 81.5 -98.3 98.3 1.0
-foreach sign {1 -1} {
-    stack 2 4 15.7 [expr {$sign * [dict get $track sum_p]}] 0.6 0.32
-    via 2 48.2 [expr {$sign * [dict get $track sum_n]}]
-    via 2 81.5 [expr {$sign * [dict get $track sum_p]}]
-}
+# Buses as wide as the plates allow, each tapped to its spine. Metal 3
+# keeps 1.34 um from any other plate (capm.11).
+wire_v metal4 15.7 -47.5 47.5 2.0
+paint_box metal3 [expr {$shunt_left + 14.5}] -47.5 [expr {$shunt_left + 16.9}] 47.5
+paint_box metal3 [expr {$shunt_right + 14.5}] -47.5 82.3 47.5
+via 4 15.7 [expr {-$tap_y}] 2.0 $tap_height
+stack 3 5 48.2 $tap_y 1.18 $tap_height
+stack 3 5 81.5 [expr {-$tap_y}] 1.18 $tap_height
 
 # ---------------------------------------------------------------------------
 # Bands and rails
 # ---------------------------------------------------------------------------
 foreach sign {1 -1} {
-    wire_h metal2 4.0 410.0 [expr {$sign * [dict get $track sum_p]}] 0.4
-    wire_h metal2 4.0 410.0 [expr {$sign * [dict get $track sum_n]}] 0.4
     foreach {net x1 x2} {bias_p 91.0 226.0 bias_n 139.0 190.0 common_drive 143.0 201.0
                          pulldown_gate 145.0 212.0} {
         wire_h metal2 $x1 $x2 [expr {$sign * [dict get $track $net]}] 0.4
@@ -554,9 +580,10 @@ foreach sign {1 -1} net {sum_n sum_p} {
     stack 1 3 324.365 $ys 1.0 0.6
     wire_v metal3 324.365 $ys [expr {$sign * 10}] 0.6
     via 2 324.365 [expr {$sign * 10}]
-    stack 1 3 335.635 $ys 1.0 0.6
-    wire_v metal3 335.635 $ys [expr {$sign * [dict get $track $net]}] 0.6
-    via 2 335.635 [expr {$sign * [dict get $track $net]}]
+    # sum end over the whole head, then metal 4 out to the spine
+    stack 1 4 335.635 $ys 1.6 2.4
+    paint_box metal4 334.835 $ys 336.435 [expr {$sign * 4.59}]
+    via 4 335.635 [expr {$sign * 4.0}] 1.6 1.18
 }
 
 # ---------------------------------------------------------------------------
@@ -578,15 +605,28 @@ foreach y {62 31 0 -31 -62} {
     wire_h metal3 [expr {$feedback_right + 14.0}] 410.0 $y 2.0
 }
 wire_v metal4 343.5 -63.0 63.0 1.0
-wire_v metal3 376.3 -63.0 [dict get $track sum_n] 0.8
 wire_v metal4 377.5 -80.3 63.0 0.6
-wire_v metal3 409.5 [expr {-[dict get $track sum_p]}] 63.0 1.0
-via 2 376.3 [dict get $track sum_n]
-via 2 409.5 [expr {-[dict get $track sum_p]}]
+# Bottom-plate buses fill the gap right of each column and are tapped to
+# their spines at mirrored points, so both sums see the same wiring.
+foreach x [list $feedback_left $feedback_right] net {sum_n sum_p} {
+    paint_box metal3 [expr {$x + 14.5}] -63.0 [expr {$x + 16.9}] 63.0
+    stack 3 5 [expr {$x + 16.0}] [expr {[dict get $spine_side $net] * $tap_y}] 1.18 $tap_height
+}
 stack 2 4 343.5 10.0 0.6 0.6
 # outn taken down below the array, clear of the plates
 stack 2 4 377.5 -80.0 0.32 0.6
 wire_v metal2 377.5 -80.0 -10.0 0.6
+
+# ---------------------------------------------------------------------------
+# Sum spines
+# ---------------------------------------------------------------------------
+dict for {net sign} $spine_side {
+    lassign $spine_notch notch_left notch_right notch_far
+    foreach {x1 x2 far} [list $spine_left $notch_left $spine_far $notch_left $notch_right $notch_far \
+                             $notch_right $spine_right $spine_far] {
+        paint_box metal5 $x1 [expr {$sign * $spine_near}] $x2 [expr {$sign * $far}]
+    }
+}
 
 # ---------------------------------------------------------------------------
 # Common-mode sense
@@ -641,8 +681,8 @@ foreach sign {1 -1} part {top bottom} net {sum_n sum_p} {
     set outer [expr {$sign * (52.0 + 43.45)}]
     set inner [expr {$sign * (52.0 - 43.45)}]
     stack 1 3 290.0 $outer 0.26 1.0
-    wire_v metal3 290.0 $outer [expr {$sign * [dict get $track $net]}] 0.6
-    via 2 290.0 [expr {$sign * [dict get $track $net]}]
+    wire_v metal3 290.0 $outer [expr {$sign * $tap_y}] 0.6
+    stack 3 5 290.0 [expr {$sign * $tap_y}] 1.18 1.18
     via 1 290.0 $inner 0.26 1.0
     wire_h metal2 289.8 292.2 $inner 1.0
     via 2 292.0 $inner
@@ -905,9 +945,10 @@ foreach name {vdd vss} {
     port $name class inout
     port $name use [expr {$name eq "vdd" ? "power" : "ground"}]
 }
-foreach {name x} [list sum_p [expr {$pair_x - 26.5}] sum_n [expr {$pair_x - 28.0}]] {
-    paint_box metal3 [expr {$x - 0.2}] 50.0 [expr {$x + 0.2}] 51.0
-    label $name c metal3
+foreach name {sum_p sum_n} {
+    set y [expr {[dict get $spine_side $name] * $tap_y}]
+    paint_box metal5 99.5 [expr {$y - 0.5}] 100.5 [expr {$y + 0.5}]
+    label $name c metal5
 }
 
 # ---------------------------------------------------------------------------
