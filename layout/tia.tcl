@@ -495,9 +495,10 @@ wire_h metal2 0.0 11.1 -6.8 0.4
 # axis, clear of the inn lane under the left stripe, and rises to its spine.
 foreach x {5.4 10.6} net {sum_p sum_n} {
     set sign [dict get $spine_side $net]
-    stack 1 3 $x [expr {$sign * 5.6}] 4.0 0.6
-    paint_box metal3 [expr {$x - 2.0}] [expr {$sign * 5.6}] [expr {$x + 2.0}] [expr {$sign * 2.6}]
-    stack 3 5 $x [expr {$sign * 3.2}] 4.0 1.18
+    stack 1 3 $x [expr {$sign * 5.8}] 4.0 1.0
+    # one metal 3 rectangle over both stacks leaves no notch (met3.3c)
+    paint_box metal3 [expr {$x - 2.1}] [expr {$sign * 6.4}] [expr {$x + 2.1}] [expr {$sign * 2.0}]
+    stack 3 5 $x [expr {$sign * 3.5}] 4.0 2.8
 }
 
 # ---------------------------------------------------------------------------
@@ -582,8 +583,8 @@ foreach sign {1 -1} net {sum_n sum_p} {
     via 2 324.365 [expr {$sign * 10}]
     # sum end over the whole head, then metal 4 out to the spine
     stack 1 4 335.635 $ys 1.6 2.4
-    paint_box metal4 334.835 $ys 336.435 [expr {$sign * 4.59}]
-    via 4 335.635 [expr {$sign * 4.0}] 1.6 1.18
+    paint_box metal4 334.835 $ys 336.435 [expr {$sign * 6.4}]
+    via 4 335.635 [expr {$sign * 5.0}] 1.6 2.8
 }
 
 # ---------------------------------------------------------------------------
