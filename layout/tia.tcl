@@ -287,15 +287,10 @@ for {set i 0} {$i < 6} {incr i} {
         set x [expr {$pair_x - 22.0 + 8.0 * $i + $offset}]
         set band [dict get $track $net]
         wire_v metal4 $x -99.3 99.3 1.2
-        foreach sign {1 -1} { stack 2 4 $x [expr {$sign * $band}] 1.0 0.28 }
-        if {$net eq "sum_p"} {
-            via 2 $x 1.0 1.0 0.28
-            via 2 $x -1.0 1.0 0.28
-            paint_box metal3 [expr {$x - 0.5}] -1.2 [expr {$x + 0.5}] 1.2
-            via 3 $x 0.0 1.0 2.4
-        } else {
-            stack 2 4 $x 0.0 1.0 0.28
-        }
+        foreach sign {1 -1} { stack 2 4 $x [expr {$sign * $band}] 2.0 0.28 }
+        foreach y [expr {$net eq "sum_p" ? {1.0 -1.0} : {0.0}}] { via 2 $x $y 2.0 0.28 }
+        paint_box metal3 [expr {$x - 1.0}] -1.2 [expr {$x + 1.0}] 1.2
+        via 3 $x 0.0 2.0 2.4
         via 4 $x [expr {[dict get $spine_side $net] * $tap_y}] 1.18 $tap_height
     }
 }
