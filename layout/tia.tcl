@@ -161,8 +161,9 @@ snap internal
 # ---------------------------------------------------------------------------
 # Floor plan
 # ---------------------------------------------------------------------------
-# The P half lies above y = 0 and the N half below, mirrored. Gate and sum
-# tracks run in bands above and below the devices, in the same order.
+# The P half lies above y = 0 and the N half below, mirrored. Gate tracks
+# run in bands above and below the devices, in the same order; the sums'
+# tracks span the pair only.
 set pair_x      132.0
 set track [dict create sum_p 97.9 sum_n 98.9 bias_p 99.9 bias_n 100.9 \
     common_drive 101.9 pulldown_gate 102.9]
