@@ -5,6 +5,7 @@
 set root [pwd]
 source [file join $root lib measure.tcl]
 source [file join $root lib bench.tcl]
+source [file join $root lib netlist.tcl]
 source [file join $root lib circuit.tcl]
 
 if {[catch {bench::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}} message]} {
@@ -13,6 +14,10 @@ if {[catch {bench::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLI
 }
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
+if {[catch {bench::merged_netlist $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)} netlist]} {
+    puts stderr "compression: $netlist"
+    exit 1
+}
 
 # ---------------------------------------------------------------------------
 # Levels
@@ -54,7 +59,7 @@ cd $dir
 
 set deck [subst -nocommands {* compression.sp    BHAVI one tone stepped in level
 .include $env(SIGNOFF_HEADER)
-.include $env(SIGNOFF_NETLIST)
+.include $netlist
 $top
 
 * ---------------------------------------------------------------------------

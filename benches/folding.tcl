@@ -5,6 +5,7 @@
 set root [pwd]
 source [file join $root lib measure.tcl]
 source [file join $root lib bench.tcl]
+source [file join $root lib netlist.tcl]
 source [file join $root lib circuit.tcl]
 
 if {[catch {bench::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}} message]} {
@@ -13,7 +14,10 @@ if {[catch {bench::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLI
 }
 set dir     $env(SIGNOFF_DIR)
 set vdd     $env(SIGNOFF_VDD)
-set netlist $env(SIGNOFF_NETLIST)
+if {[catch {bench::merged_netlist $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)} netlist]} {
+    puts stderr "folding: $netlist"
+    exit 1
+}
 
 # ---------------------------------------------------------------------------
 # Levels and record

@@ -16,7 +16,10 @@ if {[catch {bench::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLI
 set dir     $env(SIGNOFF_DIR)
 set vdd     $env(SIGNOFF_VDD)
 set header  $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
+if {[catch {bench::merged_netlist $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)} netlist]} {
+    puts stderr "model_record: $netlist"
+    exit 1
+}
 
 # ---------------------------------------------------------------------------
 # Run parameters

@@ -104,6 +104,23 @@ proc bench::run_ngspice_parallel {decks} {
     return $seconds
 }
 
+# A copy of a netlist in the run folder with every device's parallel
+# fingers written as one device (netlist::merged_fingers), since the
+# extraction's one device a finger sets the time of every whole-circuit
+# run; returns its path
+proc bench::merged_netlist {path folder} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    lassign [netlist::merged_fingers $text] merged before after
+    set target [file join $folder netlist_merged.spice]
+    set handle [open $target w]
+    puts $handle "* $path with parallel fingers merged: $before MOS lines written as $after"
+    puts $handle $merged
+    close $handle
+    return $target
+}
+
 # Whether the core in a netlist is the extracted, flat one
 proc bench::core_is_drawn {path} {
     set handle [open $path r]

@@ -189,6 +189,108 @@ proc netlist::noisy_resistors {text} {
 }
 
 # ---------------------------------------------------------------------------
+# Parallel fingers
+# ---------------------------------------------------------------------------
+# A SPICE number with its scale suffix, as a double
+proc netlist::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
+        error "netlist: '$text' is not a number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($value)}]
+    }
+    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
+}
+
+# The extraction writes one device for every finger. Fingers of one model,
+# length and finger width on the same four nets (drain and source either
+# way round) are written here as one device with their finger count, their
+# total width and the sums of their junction areas and perimeters, which
+# simulates alike in a fraction of the time. A device with parameters
+# other than these is left as it is. Returns the text and the MOS counts
+# before and after.
+proc netlist::merged_fingers {text} {
+    set lines [netlist::logical_lines $text]
+    set kept {}
+    set groups [dict create]
+    set before 0
+    set scope ""
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> scope]} {
+            lappend kept [list line $line]
+            continue
+        }
+        set device [netlist::device $line]
+        if {![dict size $device] || [netlist::kind $device] ne "mos" || [llength [dict get $device nodes]] != 4} {
+            lappend kept [list line $line]
+            continue
+        }
+        incr before
+        set values [dict create nf 1]
+        set plain 1
+        foreach word [dict get $device rest] {
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> name value]
+                || [lsearch -exact {w l nf ad as pd ps} [string tolower $name]] < 0} {
+                set plain 0
+                break
+            }
+            dict set values [string tolower $name] [netlist::number $value]
+        }
+        if {!$plain || ![dict exists $values w] || ![dict exists $values l]} {
+            lappend kept [list line $line]
+            continue
+        }
+        lassign [dict get $device nodes] drain gate source bulk
+        set finger_w [expr {[dict get $values w] / [dict get $values nf]}]
+        set key [list $scope [dict get $device model] [lsort [list $drain $source]] $gate $bulk \
+                      [format %.6g [dict get $values l]] [format %.6g $finger_w]]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create device $device values $values line $line count 1]
+            lappend kept [list merged $key]
+            continue
+        }
+        # A finger written the other way round brings its drain junction
+        # to the group's source.
+        set group [dict get $groups $key]
+        set first [lindex [dict get $group device nodes] 0]
+        set swap [expr {$drain ne $first}]
+        set sums [dict get $group values]
+        foreach name {w nf ad as pd ps} {
+            set from [expr {$swap ? [dict get {w w nf nf ad as as ad pd ps ps pd} $name] : $name}]
+            if {[dict exists $values $from]} {
+                dict set sums $name [expr {[dict get $sums $name] + [dict get $values $from]}]
+            }
+        }
+        dict set groups $key values $sums
+        dict set groups $key count [expr {[dict get $group count] + 1}]
+    }
+    set output {}
+    set after 0
+    foreach entry $kept {
+        lassign $entry type payload
+        if {$type eq "merged"} {
+            set group [dict get $groups $payload]
+            set device [dict get $group device]
+            set rest {}
+            dict for {name value} [dict get $group values] {
+                lappend rest [format "%s=%.10g" $name $value]
+            }
+            dict set device rest $rest
+            lappend output [expr {[dict get $group count] > 1 ? [netlist::line_of $device] : [dict get $group line]}]
+            incr after
+        } else {
+            set device [netlist::device $payload]
+            if {[dict size $device] && [netlist::kind $device] eq "mos"} {
+                incr after
+            }
+            lappend output $payload
+        }
+    }
+    return [list [join $output \n] $before $after]
+}
+
+# ---------------------------------------------------------------------------
 # Flattening
 # ---------------------------------------------------------------------------
 # Body of a subcircuit with every call of another subcircuit defined in

@@ -48,6 +48,23 @@ check "generic resistor left alone"     [string match "*XRIN inp sum sky130_fd_p
 check "unknown width fails"             [fails_with {netlist::noisy_resistors "XR a b c sky130_fd_pr__res_high_po_9p99 l=1"} "*no width known*"]
 
 # ---------------------------------------------------------------------------
+# Parallel fingers
+# ---------------------------------------------------------------------------
+check "number with a scale"             [near [netlist::number 1.35285k] 1352.85 1e-9]
+check "number with meg"                 [near [netlist::number 2meg] 2.0e6 1e-6]
+check "number with f"                   [near [netlist::number 25f] 25.0e-15 1e-24]
+check "garbled number fails"            [fails_with {netlist::number 1.2.3} "*not a number*"]
+lassign [netlist::merged_fingers [netlist::load [file join $cases fingers.spice]]] text before after
+# X1 is X0 written the other way round, so its drain junction joins X0's
+# source; X2 has another length, X3 a multiplier and X4 other nets.
+check "fingers counted before and after" [expr {$before == 5 && $after == 4}]
+check "fingers merged both ways round"  [string match "*X0 a b c vdd sky130_fd_pr__pfet_01v8_lvt nf=2 ad=6 pd=24 as=4 ps=17 w=8 l=1*" $text]
+check "another length stays apart"      [string match "*X2 a b c vdd sky130_fd_pr__pfet_01v8_lvt ad=1k pd=1 as=1 ps=1 w=4 l=2*" $text]
+check "a multiplier stays apart"        [string match "*X3 a b c vdd * mult=2*" $text]
+check "other nets stay apart"           [string match "*X4 a c b vdd *" $text]
+check "other devices kept"              [string match "*C0 a c 1f*" $text]
+
+# ---------------------------------------------------------------------------
 # Bad inputs
 # ---------------------------------------------------------------------------
 check "missing file fails"              [fails_with {netlist::load [file join $cases absent.spice]} "*does not exist*"]
