@@ -55,6 +55,7 @@ test: test-measure test-host logic layout signoff
 test-measure:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_netlist.tcl
+	tclsh tests/test_comparator.tcl
 	tclsh tests/test_model.tcl
 
 test-host:

@@ -1,13 +1,18 @@
 * ---------------------------------------------------------------------------
-* comparator_threshold.sp    clocked threshold against dither code
+* comparator_threshold.sp    threshold against dither code, filled in by its Tcl
 * ---------------------------------------------------------------------------
 
-.include ../cells/comparator.spice
+.include @header@
+.include @netlist@
+
+* ---------------------------------------------------------------------------
+* Comparator cut from the core
+* ---------------------------------------------------------------------------
+@comparator@
 
 * ---------------------------------------------------------------------------
 * Timing
 * ---------------------------------------------------------------------------
-.param vdd         = 1.8
 .param period      = 58.8235n
 .param clock_delay = 5n
 .param clock_high  = 9.9n
@@ -21,6 +26,16 @@
 .csparam clock_delay = {clock_delay}
 .csparam window_flat = {window_flat}
 .csparam window_edge = {window_edge}
+
+* ---------------------------------------------------------------------------
+* Device under test
+* ---------------------------------------------------------------------------
+* Keep the comparator the first instance and the DAC the second, since a
+* mismatch sample draws its devices in the order of the instances, and
+* the speed, common-mode and model decks must see the same ones.
+XDUT    inp inn dp dn clk bit vdd vss  comparator_cut
+* logic input and its wiring
+CLOAD   bit           vss           10f
 
 * ---------------------------------------------------------------------------
 * Supplies and clock
@@ -76,13 +91,6 @@ BIFN    inn_source    0  V = v(dac_cm) + v(cm_step) - 0.5*(v(guess) + v(correcti
 RIFP    inp_source    inp           10
 RIFN    inn_source    inn           10
 
-* ---------------------------------------------------------------------------
-* Device under test
-* ---------------------------------------------------------------------------
-XDUT    inp inn dp dn clk bit vdd vss  comparator
-* logic input and its wiring
-CLOAD   bit           vss           10f
-
 * Tight tolerance, since the default one misjudges inputs under 10 mV.
 .option reltol=1e-5
 
@@ -111,10 +119,10 @@ echo "code dither_v threshold_v case" > threshold_table.txt
 let case = 0
 while case < 2
   if case = 0
-    alter vcmstep dc = 5m
+    alter vcmstep dc = @cm_high@
     set case_name = cm_high
   else
-    alter vcmstep dc = -5m
+    alter vcmstep dc = @cm_low@
     set case_name = cm_low
   end
   let index = 0
@@ -212,14 +220,16 @@ let error_h  = high - offset_h - slope_h*x_high
 let error_l  = low - offset_l - slope_l*x_low
 let shift    = vecmax(abs((high - offset_h) - (low - offset_l)))
 
-let gain_error_percent = (-(slope_h + slope_l)/2 - 1)*100
-let inl_lsb            = max(vecmax(abs(error_h)), vecmax(abs(error_l)))/lsb
-let cm_shift_inl_lsb   = shift/lsb
-let offset_mv          = (offset_h + offset_l)/2*1e3
+let gain_error_percent  = (-(slope_h + slope_l)/2 - 1)*100
+let inl_lsb             = max(vecmax(abs(error_h)), vecmax(abs(error_l)))/lsb
+let cm_shift_inl_lsb    = shift/lsb
+let offset_mv           = (offset_h + offset_l)/2*1e3
+let offset_magnitude_mv = abs(offset_mv)
 echo "gain_error_percent = $&gain_error_percent"
 echo "inl_lsb = $&inl_lsb"
 echo "cm_shift_inl_lsb = $&cm_shift_inl_lsb"
 echo "offset_mv = $&offset_mv"
+echo "offset_magnitude_mv = $&offset_magnitude_mv"
 .endc
 
 .end
