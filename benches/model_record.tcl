@@ -7,6 +7,7 @@ source [file join $root lib measure.tcl]
 source [file join $root lib bench.tcl]
 source [file join $root lib netlist.tcl]
 source [file join $root lib circuit.tcl]
+source [file join $root lib comparator.tcl]
 source [file join $root lib model.tcl]
 
 if {[catch {bench::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}} message]} {

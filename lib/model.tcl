@@ -180,26 +180,26 @@ proc model::dac_deck {root header netlist vdd} {
 }
 
 # The comparator's clocked threshold at 16 codes through the DAC and the
-# input networks, from the threshold bench at the nominal TIA common mode
-proc model::threshold_deck {root header netlist vdd} {
-    set text [read_file [file join $root benches comparator_threshold.sp]]
-    set text [rewrite $text [list \
-        ".include ../cells/comparator.spice" \
-            [list ".include $header" ".include $netlist" \
-                [circuit::block_schematics $root comparator]] \
-        ".param vdd         = 1.8" [list ".param vdd         = $vdd"] \
-        "while case < 2" [list "while case < 1"] \
-        "    alter vcmstep dc = 5m" [list "    alter vcmstep dc = 0"]]]
+# input networks, from the threshold bench, with the comparator cut from
+# the core and the TIA's common mode at its measured difference from the
+# DAC's. The common-mode deck runs first, in the working folder.
+proc model::threshold_deck {root header netlist} {
+    set comparator [dict get [comparator::cut $netlist] text]
+    set difference [comparator::common_mode_difference $header $netlist $comparator \
+        [comparator::rest $netlist]]
+    set text [comparator::threshold_deck $root $header $netlist $comparator $difference $difference]
+    set text [rewrite $text [list "while case < 2" [list "while case < 1"]]]
     return [cut $text "* Line fit" ".endc"]
 }
 
 # Time from the comparator's internal clock edge until its drains reach
-# the latch NMOS threshold, inputs balanced
-proc model::integration_deck {root header vdd} {
+# the latch NMOS threshold, inputs balanced, on the comparator cut from
+# the core
+proc model::integration_deck {header netlist vdd} {
     variable trigger_v
     set third [expr {$vdd / 3.0}]
     set half [expr {$vdd / 2.0}]
-    set comparator [circuit::block_schematics $root comparator]
+    set comparator [dict get [comparator::cut $netlist] text]
     return [subst -nocommands {* integration.sp    comparator integration time
 .include $header
 $comparator
@@ -212,7 +212,7 @@ RIP     cm        inp       10
 RIN     cm        inn       10
 RDP     cm        dp        3k
 RDN     cm        dn        3k
-X1      inp inn dp dn clk bit vdd 0 comparator
+X1      inp inn dp dn clk bit vdd 0 comparator_cut
 
 .control
 set num_threads=1
@@ -228,16 +228,12 @@ print integration_s
 }]
 }
 
-# Input-referred noise density of the comparator in its integration phase:
-# tails on, drains held by sources whose currents are read through
-# noiseless current-controlled sources
-proc model::noise_deck {root header vdd} {
+# Input-referred noise density of the comparator cut from the core, in
+# its integration phase: tails on, drains held by sources whose currents
+# are read through noiseless current-controlled sources
+proc model::noise_deck {header netlist vdd} {
     variable hold_v
-    set comparator [circuit::block_schematics $root comparator]
-    set found [regsub -nocase -line {^(\s*\.subckt\s+comparator\s.*)$} $comparator {\1 drain_inp drain_inn} comparator]
-    if {$found != 1} {
-        error "no .subckt comparator line in the comparator's schematic"
-    }
+    set comparator [dict get [comparator::cut $netlist comparator_cut {drain_inp drain_inn}] text]
     set third [expr {$vdd / 3.0}]
     return [subst -nocommands {* noise.sp    comparator input noise in its integration phase
 .include $header
@@ -258,7 +254,7 @@ VHOLDP  hold_p    0         $hold_v
 VHOLDN  hold_n    0         $hold_v
 HSENSEP sense_p   0         VHOLDP 1
 HSENSEN sense_n   0         VHOLDN 1
-X1      inp inn dp dn clk bit vdd 0 hold_p hold_n comparator
+X1      inp inn dp dn clk bit vdd 0 hold_p hold_n comparator_cut
 
 .control
 set num_threads=1
@@ -460,9 +456,9 @@ proc model::block_runs {root header netlist vdd dbm {extra {}}} {
         conversion  [conversion_deck $supplied $vdd $dbm $tap_p $tap_n] \
         shaping     [shaping_deck $header $netlist $vdd [list $model::low_hz $model::shaping_hz]] \
         dac         [dac_deck $root $header $netlist $vdd] \
-        threshold   [threshold_deck $root $header $netlist $vdd] \
-        integration [integration_deck $root $header $vdd] \
-        noise       [noise_deck $root $header $vdd]]
+        threshold   [threshold_deck $root $header $netlist] \
+        integration [integration_deck $header $netlist $vdd] \
+        noise       [noise_deck $header $netlist $vdd]]
     dict for {name deck} $extra {
         dict set decks $name $deck
     }
