@@ -35,8 +35,8 @@ if {[catch {
     puts stderr "comparator_threshold: $message"
     exit 1
 }
-set common [bench::printed_values common_mode.log]
-set values [bench::printed_values comparator_threshold.log]
+set values [dict merge [bench::printed_values common_mode.log] \
+                       [bench::printed_values comparator_threshold.log]]
 
 # ---------------------------------------------------------------------------
 # Report
@@ -45,11 +45,11 @@ set values [bench::printed_values comparator_threshold.log]
 # pass on a stale value.
 puts "cut_devices = [dict get $cut devices]"
 puts "cut_grounded_capacitors = [dict get $cut grounded]"
-puts [format "tia_cm_v = %.5f" [dict get $common tia_cm_v]]
-puts [format "dac_cm_v = %.5f" [dict get $common dac_cm_v]]
-puts [format "cm_difference_mv = %.3f" [expr {1e3 * $difference}]]
 set status 0
 foreach {name form} {
+    tia_cm_v              %.5f
+    dac_cm_v              %.5f
+    cm_difference_mv      %.3f
     gain_error_percent    %.3f
     inl_lsb               %.4f
     cm_shift_inl_lsb      %.4f
