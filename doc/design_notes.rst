@@ -29,10 +29,14 @@ the corner named.
    gate's PMOS to 30 um brought it to 10.6 ps at ss_cold, 3.7 ps at tt
    and 8.0 ps at ff_hot. A cross-coupled pair at the outputs, a quarter of
    the final drivers, left ss_cold at 11.1 ps and raised the power at tt
-   to 2.19 mW, so it was removed. The remaining skew comes from the lon
-   rising edge, which ends in a PMOS pull-up, against the lop falling
-   edge, which ends in an NMOS pull-down, and their ratio moves with the
-   process corner. The row lo_skew stays open at 10.6 ps.
+   to 2.19 mW, so it was removed. On both transitions each phase's last
+   two stages hold one PMOS and one NMOS edge, so the final stage's P/N
+   ratio cancels to first order. Only the transition on which the pass
+   gate carries the rising edge drifts with the corner (ss_cold -3 and
+   +11 ps, ff_hot 0 and -9 ps, signed), so the remaining skew comes from
+   the pass gate against the inverter it stands for. The row lo_skew stays
+   open at 10.6 ps until a phase generator whose two outputs pass through
+   the same devices replaces the pass gate.
 
 2 Dither DAC
 ============
@@ -451,3 +455,74 @@ the corner named.
    of the comparator. The systematic offset comes from the wiring
    alone. Both stay open; the decision still ends within the 10 ns high
    phase, and sampler_errors is 0 on the extracted core at every corner.
+
+9 Drawn figures and CI time
+===========================
+
+9.1 A gain row that could not fail
+   The model took its conversion gain from the whole circuit with the
+   sampler stopped, divided by the TIA's shape at 2 MHz, and the gain row
+   multiplied the shape back, so the row compared the stopped chain with
+   the clocked one (0.002 dB) and the port impedance never entered it. The
+   model now composes the gain from three block runs: the port impedance
+   and the quad's IF current into the TIA (metered in each lead from the
+   quad to the TIA's input resistor) from a run of the quad driven by the
+   LO buffer and loaded by the TIA and the stopped comparator, and the
+   TIA's transimpedance from a current-driven AC run. Both sides are
+   compared as IF tone over the source EMF, so the port divider counts. At
+   tt on the extracted core the model gave 14.444 dB from the EMF against
+   14.451 dB for the clocked chain. With the source resistance left out of
+   the model's port divider the model's IF rose from 187 mV to 313 mV,
+   4.4 dB, while the gain referred to the port did not move (18.88 dB), so
+   the planted fault is aimed at the figure that can see it.
+
+9.2 The sampler's IIP3 loss on the drawn comparator
+   Measured against the same extracted core with its comparator's devices
+   taken out, connecting the clocked sampler cost 0.57 dB of IIP3 at tt,
+   against 0.19 dB between the block schematics. Three runs at tt and
+   -25 dBm split it. Without the sampler the 3.0 MHz product read
+   -75.2 dBc, with the comparator connected and its clock stopped
+   -74.3 dBc, and clocked -74.0 dBc. About 0.45 dB of IIP3 is therefore
+   the input networks' load on the TIA's output stage and about 0.12 dB
+   the clocked comparator. The clocked circuit also raises the IF bins
+   between the lines from about -110 dBc to about -100 dBc at -25 dBm
+   and to about -98 dBc at -35 dBm, so this added content scales with the
+   tones. It is the kickback of each decision, which follows the IF and
+   the dither, returned to the TIA's output through the network. At the
+   IM3 lines it adds a component of about -100 dBc in random phase, which
+   can move a -74 dBc product by up to 0.4 dB. Folding is not its source:
+   the 870.0 MHz product at the stopped taps is -124.5 dBc, and with the
+   sample clock moved to 16.99 MHz, which takes the folded products off
+   the IM3 bins, the bins between the lines stayed at -98 to -105 dBc.
+
+9.3 Time of the whole-circuit runs
+   A clean-clone CI run used 340 CPU-minutes. Three changes leave every
+   simulated circuit and window as it was. The whole-circuit transients
+   run on KLU, which gave the same waveforms as the sparse solver within
+   1e-11 V in 19% less time. The benches that simulate the extracted core
+   write each device's parallel fingers as one device of the same model,
+   finger count, total width and junction areas. The extraction writes one
+   device a finger (253 MOS lines in the whole circuit, 106 after the
+   merge), and loading the devices took 69% of the run time. A 0.8 us
+   conversion run at tt with nominal models gave the port impedance within
+   0.04% and the IF within 0.02% in 58% of the time. In a mismatch sample
+   each merged device draws once for its total area, which has the same
+   spread as the fingers drawn one by one. The threshold searches take a
+   500 ps longest step, which gave the 16 thresholds of a 100 ps step
+   within 3 uV in two thirds of the time.
+
+9.4 Runs that were longer than their figures need
+   The model's block runs settled for 0.3 us before their 0.5 us window.
+   With 0.15 us the port impedance, the quad's current and the IF agreed
+   within 0.01%, so they settle for 0.15 us. The compression run stepped
+   through eight levels of 0.6 us. P1dB lay between -9 and -7 dBm at every
+   corner, and the figure is interpolated between the two levels around
+   it, so the levels of -18 and -14 dBm entered no figure and were
+   dropped. The run steps from -25 dBm to -12, -10, -8, -6 and -4 dBm. The dither headroom repeated a 3 us two-tone run of the whole
+   circuit in each of five mismatch samples, although mismatch moves only
+   the offsets. Its margin now comes from the block runs that model_im3
+   already makes in each sample: the thresholds' half range and centre
+   from the threshold table, the TIA's offset from the conversion run, and
+   the IF's two-tone peak bounded by the sum of the two tones, the 2.0 MHz
+   tone from the conversion run at -20 dBm and the 2.5 MHz tone through the
+   TIA's pole.

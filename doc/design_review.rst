@@ -285,11 +285,12 @@ cover it. Figures are in the datasheet, each with the run that made it.
      - high
      - The model's conversion gain and port impedance come from block
        runs of the quad with its real load.
-     - model_gain takes the port impedance and conversion gain from a
-       run of the quad driven by the LO buffer and loaded by the TIA and
-       the stopped comparator, and compares the model's gain with a
-       clocked single-tone run of the whole chain at every corner, held
-       by model_gain_agreement.
+     - model_gain takes the port impedance and the quad's IF current into
+       the TIA from a run of the quad driven by the LO buffer and loaded by
+       the TIA and the stopped comparator, and the TIA's transimpedance
+       from a current-driven AC run, and compares the model's IF over the
+       source EMF with a clocked single-tone run of the whole chain at
+       every corner, held by model_gain_agreement (finding 22).
 
 4 Review of the plan for the model, the controller and the layout
 ==================================================================
@@ -359,3 +360,184 @@ and the bench and row that cover it.
        libraries.
      - logic_flow prints setup and hold slack at both corners, held by
        the logic_setup and logic_hold rows.
+
+5 Review of the drawn core, the model and the controller
+========================================================
+
+Three readers read the landed design, with short runs of single benches
+and a full-length synthetic record through the host estimate. The table
+gives each finding with the fix taken and the bench, row or pending item
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The model's gain was the stopped chain's gain divided by the TIA's
+       shape and multiplied back, so the row compared the chain with itself
+       and the port impedance never entered it; models with a port of 20
+       and 200 ohm printed the same gain.
+     - high
+     - The model composes its IF from the port impedance, the quad's IF
+       current into the TIA and the TIA's transimpedance, each from a run
+       of its own block loaded by the next, and the row compares IF over
+       source EMF, so the port divider counts.
+     - model_gain at every corner, held by model_gain_agreement, and the
+       planted fault port_without_source.patch (the port divider without
+       the source resistance), which that row catches.
+   * - 23
+     - comparator_speed and comparator_threshold simulated the comparator's
+       schematic, so the decision time read 3.99 ns at ss_cold while the
+       drawing takes 5.8 ns, and the model's comparator came from the
+       schematic too.
+     - high
+     - Both benches, and the model's threshold table, integration time and
+       noise, simulate the comparator's devices cut from the core's
+       extraction by net name.
+     - comparator_speed and comparator_threshold on the extraction, held by
+       comparator_decision_time, comparator_wrong_decisions,
+       comparator_dynamic_inl and comparator_systematic_offset; model_im3.
+   * - 24
+     - The TIA's output common mode sits 6.2 mV above the DAC's at tt and
+       10.5 mV at ss_cold, while the threshold bench centred its two cases
+       on zero and the model's table was taken at zero.
+     - medium
+     - The threshold bench measures the difference at its corner and
+       sample in an operating point of the whole core and centres its two
+       cases on it; the model's table is taken at it.
+     - comparator_threshold prints cm_difference_mv, and
+       comparator_dynamic_inl holds the INL over five samples at tt and
+       ss_cold.
+   * - 25
+     - make crossings ran only each block's shortest bench, so the
+       two-tone figures and selftest_iip3 were never run at a crossing,
+       where one case read 1.3 dB outside the row.
+     - medium
+     - The crossings configuration runs twotone and headroom as well, with
+       the whole-circuit rows.
+     - make crossings, recorded in the datasheet's crossings section.
+   * - 26
+     - A clean-clone CI run used 340 CPU-minutes, which a 2-core machine
+       could not finish inside a CI run's 120 minutes.
+     - high
+     - KLU for the whole-circuit transients, the extraction's parallel
+       fingers merged in the benches that simulate the whole circuit,
+       runs no longer than their figures need, and the headroom margin
+       from the block runs that model_im3 already makes.
+     - The README records CI's wall time and CPU time from one clean-clone
+       run, with each bench's share.
+   * - 27
+     - The sampler's IIP3 loss was judged on block schematics in one 2 us
+       window, and the sampler adds content near the IM3 lines that does
+       not fall with the tones.
+     - medium
+     - The loss is measured on the extracted core with the drawn
+       comparator, against the same core with the comparator's devices
+       taken out. The added content is the decisions' kickback through the
+       input network (design note 9.2).
+     - twotone at every corner, held by sampler_iip3_loss.
+   * - 28
+     - The comparator's pairs were one row without dummies, the latch
+       PMOS two cells 18 um apart, no guard ring, and the wiring alone gave
+       +26.2 mV of systematic offset at ss_cold.
+     - high
+     - The comparator is redrawn to the floorplan of the architecture's
+       section 12.
+     - comparator_systematic_offset on the extraction without mismatch at
+       every corner, and LVS of the core.
+   * - 29
+     - The lo_skew analysis named the final stage, while only the
+       transition on which the pass gate carries the rising edge drifts
+       with the corner; a larger cross-coupled pair gave 9.75 ps.
+     - medium
+     - A phase generator whose outputs pass through the same devices,
+       drawn with the LO buffer.
+     - Pending item bhavi:spec:lo_skew, whose reason names the cause; the
+       LO buffer's redesign and drawing come next.
+   * - 30
+     - sum_p and sum_n ran as 0.4 um metal 2 bands 400 um long, about
+       16 to 87 ohm between Rin, Rf, Cf and the gates, unequal between the
+       sides and outside the C-only extraction.
+     - medium
+     - Each sum runs on a 20 um metal 5 spine with metal 4 lanes over the
+       pair; the computed resistance from Rin, Rf and Cf to the gates is
+       at most 1.34 ohm, equal between the sides within 0.03 ohm (design
+       note 5.8).
+     - tia_loop at every corner (tia_pm_differential, tia_pm_common_mode)
+       and noise.
+   * - 31
+     - Of the schematic's 3.99 ns at ss_cold, 3.24 ns is the drains
+       charging to the latch PMOS threshold, and the drawn latch wiring
+       adds about 0.9 ns.
+     - high
+     - The redrawn floorplan shortens the latch-node and drain wiring.
+     - comparator_speed on the extraction, held by
+       comparator_decision_time.
+
+6 Review of the plan for the drawn blocks, the LO-port sampler and CI time
+==========================================================================
+
+One reader who had no part in the plan read its sections on the drawn
+blocks, the LO-port sampler and CI time against the specification and the
+built design. Findings 32, 33 and 37 belong to the LO-port sampler and the
+long record, which are not built yet, so they stand as pending items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - With the LO held at vdd/3 the comparator's pairs are off at ss_cold,
+       and with the LO at 1:3 it spans 2.3 times the dither range.
+     - high
+     - Attenuation of about 1:12, the held node at the taps' DC level, and
+       the dither through a network equal to the IF comparator's.
+     - Pending item lo_sampler.
+   * - 33
+     - At exactly 17 MHz the LO's 15th and 19th harmonics fold onto the
+       second harmonic's line and read a 50.0% duty 1.0 to 1.2% off.
+     - medium
+     - The host flags a record whose 15th or 19th harmonic lies within a
+       few bins of the second; the model's LO carries harmonics to the
+       40th.
+     - Pending item lo_sampler_model.
+   * - 34
+     - The first CI budget added wall times under load, and the DAC's
+       drivers drawn at their schematic finger counts would add about
+       900 MOS to every whole-circuit run.
+     - medium
+     - Shares from the benches' printed times, and parallel fingers merged
+       in the whole-circuit benches; the DAC is drawn with few wide
+       fingers when it is drawn.
+     - The README's CI wall and CPU time, and pending item dither_dac_layout.
+   * - 35
+     - Separate leaves for quad, TIA and comparator would unlist core, which
+       the locked rows name.
+     - medium
+     - core stays one listed cell; the comparator's benches cut its devices
+       from the core's extraction by net name.
+     - signoff run on both configurations.
+   * - 36
+     - Shorter latch tracks and resized capacitors leave about 5.3 ns at
+       ss_cold, and smaller integrating capacitors undo the INL repair.
+     - high
+     - Lower drain capacitance or latch devices of lower threshold, with
+       comparator_dynamic_inl rerun after any capacitor change.
+     - comparator_speed and comparator_threshold on the extraction.
+   * - 37
+     - At -20 dBm per tone the built mixer's IM3 is near -60 to -64 dBc,
+       below what a 34,000,000-bit record reads.
+     - high
+     - A long record of 1,088,000,000 decisions chosen at start.
+     - Pending item long_record.
