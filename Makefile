@@ -85,8 +85,9 @@ model: layout
 	signoff sim signoff/model/model.toml model_record --corner $(CORNER) \
 	    --out build/model/$(CORNER)
 
-# Each block's shortest bench at the crossings of the specification's
-# ranges; the datasheet records the table that it prints.
+# Each block's shortest bench, the two-tone run and the headroom margin at
+# the crossings of the specification's ranges; the datasheet records the
+# table that it prints.
 crossings: layout
 	signoff run signoff/crossings/crossings.toml
 

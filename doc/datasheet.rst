@@ -565,9 +565,13 @@ listed below.
        buffer and loaded by the TIA and the stopped comparator, one tone
        at the run's level
    * - channel_conversion
-     - a = Gc Vp
-     - Gc, the IF at 2 MHz over Vp in the conversion run, referred to the
-       IF's plateau through the TIA pole
+     - I = Gq Vp, a = Zt I
+     - Gq, the quad's IF current at 2 MHz into the TIA's inputs over Vp,
+       metered in each lead from the quad to the TIA's input resistor in
+       the conversion run. Zt, the TIA's transimpedance on its plateau,
+       the IF at 10 kHz over the current that the TIA itself takes in an
+       AC run of the core with current driven into the TIA's inputs and
+       the quad held in one LO phase
    * - channel_third_order
      - a3 = a P / P_IIP3, powers in mW, products in antiphase
      - P_IIP3 a parameter of the run
@@ -575,8 +579,8 @@ listed below.
      - H(f) = 1 / ((1 + j f / f_tia) (1 + j f / f_net))
      - f_tia from the TIA's transimpedance and f_net from the comparator
        network's response, each the one-pole fit of its phase at 2 MHz
-       against 10 kHz in an AC run of the core with current driven into
-       the TIA's inputs. The network enters normalised to its DC gain.
+       against 10 kHz in the same AC run. The network enters normalised
+       to its DC gain.
    * - channel_if
      - v(t_k) = Vos + sum of m_i cos(2 pi f_i t_k + phi_i) over the two
        tones and the products at 2 f1 - f2 and 2 f2 - f1
@@ -586,8 +590,10 @@ listed below.
      - d(c) = g L(c) + o + r(c)
      - L, the DAC's 256 static levels (dac_static deck); g and o a line
        fitted to the comparator's clocked threshold at 16 codes
-       (comparator_threshold deck at the nominal common mode); r the
-       table's residual from that line, interpolated between its codes
+       (comparator_threshold deck on the comparator cut from the core's
+       extraction, at the TIA-to-DAC common-mode difference measured in
+       the same sample); r the table's residual from that line,
+       interpolated between its codes
    * - comparator_noise
      - n_k, seeded Gaussian of rms sigma_n
      - sigma_n, an estimate from .noise: the pair's output noise current
@@ -595,12 +601,17 @@ listed below.
        integration window from 100 kHz to 100 GHz and referred to the IF
        through the transconductance at 1 MHz. The window is the time from
        the comparator's internal clock edge until its drains reach 0.4 V
-       in a transient with balanced inputs.
+       in a transient with balanced inputs. Both runs simulate the
+       comparator cut from the core's extraction.
    * - comparator_decision
      - bit_k = [v(t_k) + n_k > d(code_k)]
      - none
+   * - channel_front
+     - the port, conversion, third order and shaping of the four lines
+     - none; model_gain builds this module alone with model/gain.cpp
    * - channel
-     - the steps above and the controller, with the run's parameters
+     - the front, the steps above and the controller, with the run's
+       parameters
      - none
 
 The run's parameters are given to the model as plusargs. Their defaults
@@ -638,7 +649,8 @@ are listed below.
      - comparator noise in LSB, which replaces the estimate
    * - +gain_db
      - the block figure
-     - conversion gain at the low tone, which replaces the block figure
+     - conversion gain from the port to the IF at the low tone, which
+       replaces the TIA's block transimpedance
 
 The record length is the controller's parameter RECORD_LENGTH, 34,000,000
 unless the model is built with another.

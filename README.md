@@ -196,7 +196,7 @@ The commands below run on a fresh machine from the project's root.
 | `make layout` | draws the quad, the TIA, the comparator and the core into `build/layout` |
 | `make model` | runs the block runs at `CORNER` (tt by default), one full record of the channel model and the host's reading of it, outside CI |
 | `make flow` | runs the controller through the stock OpenROAD flow on its own |
-| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
+| `make crossings` | runs each block's shortest bench, the two-tone run and the headroom margin at the crossings of the specification's ranges, outside CI |
 | `make corners` | runs the whole circuit at all three corners, outside CI |
 
 `.ci/run` installs the packages it uses, calls `make test` and prints the
@@ -230,11 +230,11 @@ The files are laid out as below.
 | `cells/` | one SPICE subcircuit per block, and the top level `bhavi.spice` |
 | `layout/` | Magic Tcl scripts that draw the quad, the TIA, the comparator and the core, and the layout plot |
 | `rtl/` | SystemVerilog controller (`selftest`, `dither_lfsr`) and the d_cosim wrapper |
-| `model/` | real-number SystemVerilog channel model, one module a step, and its Verilator harness (`record.cpp`) |
+| `model/` | real-number SystemVerilog channel model, one module a step, its analog front (`channel_front.sv`) and the Verilator harnesses of the record (`record.cpp`) and of the front's gain (`gain.cpp`) |
 | `host/` | the host estimate (`estimate.py`) and the dither codes it regenerates (`lfsr.py`) |
 | `flow/` | the controller's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks, Tcl command benches, and the controller's bench (`logic_bench.cpp`) and reset test (`logic_reset.sv`) |
-| `lib/` | measurement code (`measure.tcl`), netlist splicing (`netlist.tcl`), shared bench steps (`bench.tcl`), whole-circuit deck pieces (`circuit.tcl`) and the model's block runs (`model.tcl`) |
-| `tests/` | tests of the measurement, netlist and host code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `lib/` | measurement code (`measure.tcl`), netlist splicing and finger merging (`netlist.tcl`), shared bench steps (`bench.tcl`), whole-circuit deck pieces (`circuit.tcl`), the comparator cut from the core (`comparator.tcl`) and the model's block runs (`model.tcl`) |
+| `tests/` | tests of the measurement, netlist, comparator-cut, model and host code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the two configurations, the crossings and model-record configurations and the pending list |
 | `doc/` | datasheet, design review table, design notes and plot scripts |
