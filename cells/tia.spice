@@ -10,12 +10,12 @@
 * The unit current is an NMOS gate-source voltage over a high-po resistor.
 * Both rise at ss_cold and fall at ff_hot, so the unit holds within a few
 * percent where a supply-referred resistor lost 37% at ss_cold.
-* PMOS unit, one 20 um finger, 24 uA
+* PMOS unit, one 10 um finger at L=1, 24 uA
 XMB1    bias_p        bias_p        vdd           vdd           sky130_fd_pr__pfet_01v8_lvt
-+ w=20  l=2  nf=1  ad=5.8  as=5.8  pd=40.58  ps=40.58
++ w=10  l=1  nf=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 * one PMOS unit into the sense device
 XMB7    bias_drive    bias_p        vdd           vdd           sky130_fd_pr__pfet_01v8_lvt
-+ w=20  l=2  nf=1  ad=5.8  as=5.8  pd=40.58  ps=40.58
++ w=10  l=1  nf=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 * wide for a low, cold-rising gate voltage
 XMB8    bias_drive    bias_set      vss           vss           sky130_fd_pr__nfet_01v8_lvt
 + w=40  l=2  nf=1  ad=11.6  as=11.6  pd=80.58  ps=80.58
@@ -48,7 +48,7 @@ XMS3    bias_p        bias_start    bias_set      vss           sky130_fd_pr__nf
 * ss_cold.
 * one PMOS unit, same as the tail
 XMB2    bias_replica  bias_p        vdd           vdd           sky130_fd_pr__pfet_01v8_lvt
-+ w=20  l=2  nf=1  ad=5.8  as=5.8  pd=40.58  ps=40.58
++ w=10  l=1  nf=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 * input-pair density at one unit of current
 XMB3    bias_n        input_mid     bias_replica  vdd           sky130_fd_pr__pfet_01v8_lvt
 + w=110  l=1  nf=2  ad=15.95  as=31.9  pd=110.58  ps=221.16
@@ -64,7 +64,7 @@ XRBD5   bias_tap4     vss           vss           sky130_fd_pr__res_high_po_1p41
 
 * one PMOS unit for the detector
 XMB5    bias_detect   bias_p        vdd           vdd           sky130_fd_pr__pfet_01v8_lvt
-+ w=20  l=2  nf=1  ad=5.8  as=5.8  pd=40.58  ps=40.58
++ w=10  l=1  nf=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 * undegenerated NMOS unit
 XMB6    bias_detect   bias_detect   vss           vss           sky130_fd_pr__nfet_01v8_lvt
 + w=5  l=2  nf=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
@@ -125,9 +125,9 @@ XCF10   outp          sum_n         sky130_fd_pr__cap_mim_m3_1   w=28  l=28
 * ---------------------------------------------------------------------------
 * First stage
 * ---------------------------------------------------------------------------
-* 54 units in 90 um fingers, 1.3 mA
+* 54 units in two halves of three 90 um fingers, 1.3 mA
 XM9     tail          bias_p        vdd           vdd           sky130_fd_pr__pfet_01v8_lvt
-+ w=1080  l=2  nf=12  ad=156.6  as=182.7  pd=1083.48  ps=1264.06
++ w=540  l=1  nf=6  ad=104.4  as=104.4  pd=722.32  ps=722.32
 * 3000 um for 9.7 mS at 0.64 mA; L=1 for gain; 94 um fingers
 XM1     first_p       sum_p         tail          vdd           sky130_fd_pr__pfet_01v8_lvt
 + w=3000  l=1  nf=32  ad=435  as=462.19  pd=3009.28  ps=3197.36
@@ -162,24 +162,30 @@ XM4C    first_n       common_drive  vss           vss           sky130_fd_pr__nf
 * ---------------------------------------------------------------------------
 * Second stage
 * ---------------------------------------------------------------------------
-* 45 um so the first stage sits near 0.7 V at 0.62 mA
+* 90 um so the first stage sits near 0.7 V at 1.3 mA
 XM5     outp          first_p       vss           vss           sky130_fd_pr__nfet_01v8_lvt
-+ w=45  l=0.3  nf=2  ad=6.525  as=13.05  pd=45.58  ps=91.16
++ w=90  l=0.3  nf=4  ad=13.05  as=19.575  pd=91.16  ps=136.74
 XM6     outn          first_n       vss           vss           sky130_fd_pr__nfet_01v8_lvt
-+ w=45  l=0.3  nf=2  ad=6.525  as=13.05  pd=45.58  ps=91.16
-* 27 units in 90 um fingers, 0.65 mA, for the peak load at -20 dBm
++ w=90  l=0.3  nf=4  ad=13.05  as=19.575  pd=91.16  ps=136.74
+* The comparator's networks add to the output current, and the stage's
+* third-order distortion grows with the cube of that current over its
+* bias; the sources therefore carry twice the current the peak load needs.
+* 54 units in 90 um fingers, 1.3 mA
 XM7     outp          bias_p        vdd           vdd           sky130_fd_pr__pfet_01v8_lvt
-+ w=540  l=2  nf=6  ad=78.3  as=104.4  pd=541.74  ps=722.32
++ w=540  l=1  nf=6  ad=78.3  as=104.4  pd=541.74  ps=722.32
 XM8     outn          bias_p        vdd           vdd           sky130_fd_pr__pfet_01v8_lvt
-+ w=540  l=2  nf=6  ad=78.3  as=104.4  pd=541.74  ps=722.32
++ w=540  l=1  nf=6  ad=78.3  as=104.4  pd=541.74  ps=722.32
 * Miller 1.97 pF in two 22 um units per side
 XCC1    first_p       miller_p      sky130_fd_pr__cap_mim_m3_1   w=22  l=22
 XCC2    first_p       miller_p      sky130_fd_pr__cap_mim_m3_1   w=22  l=22
 XCC3    first_n       miller_n      sky130_fd_pr__cap_mim_m3_1   w=22  l=22
 XCC4    first_n       miller_n      sky130_fd_pr__cap_mim_m3_1   w=22  l=22
-* 990 ohm, left-half-plane zero near the output pole
-XRZ1    miller_p      outp          sky130_fd_pr__res_generic_po  w=2  l=40
-XRZ2    miller_n      outn          sky130_fd_pr__res_generic_po  w=2  l=40
+* The loop gain past the zero grows with the output stage's gm times
+* this resistor, so it halves with the gm's doubling to keep the
+* crossovers near 110 MHz differential and 40 MHz common mode.
+* 495 ohm, left-half-plane zero near the output pole
+XRZ1    miller_p      outp          sky130_fd_pr__res_generic_po  w=4  l=40
+XRZ2    miller_n      outn          sky130_fd_pr__res_generic_po  w=4  l=40
 
 * ---------------------------------------------------------------------------
 * Common-mode feedback
@@ -207,7 +213,7 @@ XCSN    outn          common_mid    sky130_fd_pr__cap_mim_m3_1   w=16  l=16
 
 * two units, 48 uA
 XM10    common_tail   bias_p        vdd           vdd           sky130_fd_pr__pfet_01v8_lvt
-+ w=40  l=2  nf=1  ad=11.6  as=11.6  pd=80.58  ps=80.58
++ w=20  l=1  nf=1  ad=5.8  as=5.8  pd=40.58  ps=40.58
 * input-pair density, so the tail sees the main tail's voltage
 XM11    common_drive  common_mid    common_tail   vdd           sky130_fd_pr__pfet_01v8_lvt
 + w=110  l=1  nf=2  ad=15.95  as=31.9  pd=110.58  ps=221.16
@@ -250,7 +256,7 @@ XM25    pulldown_gate bias_detect   vss           vss           sky130_fd_pr__nf
 * diode of the pull-down mirror
 XM26    pulldown_gate pulldown_gate vss           vss           sky130_fd_pr__nfet_01v8_lvt
 + w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-* 80 x, about 2 mA per side, beats the 0.65 mA output sources; one
+* 80 x, about 2 mA per side, beats the 1.3 mA output sources; one
 * finger, since a static switch has no use for low gate resistance
 XM27    outp          pulldown_gate vss           vss           sky130_fd_pr__nfet_01v8_lvt
 + w=80  l=0.15  nf=1  ad=23.2  as=23.2  pd=160.58  ps=160.58

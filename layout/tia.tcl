@@ -154,6 +154,7 @@ proc odds {name} {
 # Cell
 # ---------------------------------------------------------------------------
 set devices [dict create]
+set tail_trunk [dict create]
 drc off
 load tia
 snap internal
@@ -299,25 +300,26 @@ for {set i 0} {$i < 6} {incr i} {
 # ---------------------------------------------------------------------------
 # Tail
 # ---------------------------------------------------------------------------
-# Two halves of six 90 um fingers beside the pair, sources at the outer
-# columns; the drains meet the pair's tail straps.
+# Two halves of three 90 um fingers beside the pair, sources at the outer
+# column of each half; the drains meet the pair's tail straps.
 set tail_offset 40.2
-foreach name {tail_left tail_right} sign {-1 1} {
-    mos $name sky130_fd_pr__pfet_01v8_lvt 90 2 6 [expr {$pair_x + $sign * $tail_offset}] 0
+foreach name {tail_left tail_right} sign {-1 1} sources {{0 2} {1 3}} drains {{1 3} {0 2}} {
+    mos $name sky130_fd_pr__pfet_01v8_lvt 90 1 3 [expr {$pair_x + $sign * $tail_offset}] 0
     set outer [expr {[ring_x $name [expr {$sign < 0 ? "left" : "right"}]] + $sign * 1.3}]
     foreach y {8 19 30 41} {
-        foreach s {1 -1} { columns $name [odds $name] [expr {$s * $y}] }
+        foreach s {1 -1} { columns $name $drains [expr {$s * $y}] }
     }
     foreach y {0 13.5 24.5 35.5} {
         foreach s {1 -1} {
             set ys [expr {$s * $y}]
-            columns $name [evens $name] $ys 1.0 [expr {min($outer, [column $name 0] - 0.2)}] \
-                [expr {max($outer, [column $name 6] + 0.2)}]
+            columns $name $sources $ys 1.0 [expr {min($outer, [column $name 0] - 0.2)}] \
+                [expr {max($outer, [column $name 3] + 0.2)}]
             ring_via $name [expr {$sign < 0 ? "left" : "right"}] $ys
             via 2 $outer $ys
         }
     }
     wire_v metal3 $outer -36.2 $top_y 0.6
+    dict set tail_trunk $name $outer
     # gates to the bias_p tracks above and below
     set xg [field $name x]
     foreach side {top bottom} s {1 -1} {
@@ -396,14 +398,14 @@ proc half {sign} {
 
     # second stage
     set second second_$part
-    mos $second sky130_fd_pr__nfet_01v8_lvt 22.5 0.3 2 206 [{*}$y 20]
-    columns $second {1} [{*}$y 26] 1.0
+    mos $second sky130_fd_pr__nfet_01v8_lvt 22.5 0.3 4 206 [{*}$y 20]
+    columns $second {1 3} [{*}$y 26] 1.0
     foreach yy {16 28} {
-        columns $second {0 2} [{*}$y $yy] 1.0 204.2 207.4
+        columns $second {0 2 4} [{*}$y $yy] 1.0 204.2 207.95
         foreach side {left right} { ring_via $second $side [{*}$y $yy] }
         via 2 204.4 [{*}$y $yy]
     }
-    via 1 206 [{*}$y 10]
+    # column 2 is a source, so the output lane reaches the drains by metal 3
     via 2 206 [{*}$y 10]
     via 2 206 [{*}$y 26]
     wire_v metal3 206 [{*}$y 10] [{*}$y 26] 0.4
@@ -439,14 +441,15 @@ proc half {sign} {
 
     # output source
     set source source_$part
-    mos $source sky130_fd_pr__pfet_01v8_lvt 90 2 6 225 [{*}$y 50]
+    mos $source sky130_fd_pr__pfet_01v8_lvt 90 1 6 225 [{*}$y 50]
+    set drain_x [column $source 1]
     foreach yy {10 30 50 70 90} {
         columns $source [odds $source] [{*}$y $yy] 1.0
-        via 2 220.42 [{*}$y $yy]
+        via 2 $drain_x [{*}$y $yy]
     }
-    wire_v metal3 220.42 [{*}$y 10] [{*}$y 90] 0.4
+    wire_v metal3 $drain_x [{*}$y 10] [{*}$y 90] 0.4
     foreach yy {20 60 80} {
-        columns $source [evens $source] [{*}$y $yy] 1.0 217.3 234.3
+        columns $source [evens $source] [{*}$y $yy] 1.0 [expr {[ring_x $source left] - 0.3}] 234.3
         foreach side {left right} { ring_via $source $side [{*}$y $yy] }
         via 2 234.0 [{*}$y $yy]
     }
@@ -560,7 +563,7 @@ foreach sign {1 -1} part {top bottom} {
     wire_v metal3 271.0 [expr {$sign * 1.1}] [expr {$sign * 47}] 0.6
     stack 1 3 271.0 [expr {$sign * 1.1}] 1.0 0.26
 }
-place nulling_resistors sky130_fd_pr__res_generic_po 292.0 0 {w 2 l 40 nx 2} 90
+place nulling_resistors sky130_fd_pr__res_generic_po 292.0 0 {w 4 l 40 nx 2} 90
 foreach sign {1 -1} {
     stack 1 3 313.08 [expr {$sign * 1.1}] 1.0 0.26
     wire_v metal3 313.08 [expr {$sign * 1.1}] [expr {$sign * 10}] 0.6
@@ -793,8 +796,10 @@ proc small {name device width length fingers x nets} {
 }
 
 # Place devices left to right, stepping over the columns kept for the
-# supply trunks and the mid-point nets that cross the channel.
-set kept {181.14 234.0 292.0}
+# supply trunks and the mid-point nets that cross the channel. The vss
+# trunks that end at the bus are kept too, since a drop beside one's end
+# fails the metal 3 spacing.
+set kept [list [expr {[dict get $tail_trunk tail_right] + 0.2}] 192.985 204.4 209.3 234.0 292.0]
 set cursor 150.0
 proc next_x {half} {
     global cursor kept
@@ -807,19 +812,19 @@ proc next_x {half} {
 }
 
 foreach {name device width length fingers nets} {
-    bias_diode          sky130_fd_pr__pfet_01v8_lvt 20   2    1 {vdd bias_p bias_p}
-    bias_mirror         sky130_fd_pr__pfet_01v8_lvt 20   2    1 {vdd bias_drive bias_p}
+    bias_diode          sky130_fd_pr__pfet_01v8_lvt 10   1    1 {vdd bias_p bias_p}
+    bias_mirror         sky130_fd_pr__pfet_01v8_lvt 10   1    1 {vdd bias_drive bias_p}
     bias_sense          sky130_fd_pr__nfet_01v8_lvt 40   2    1 {vss bias_drive bias_set}
     bias_follower       sky130_fd_pr__nfet_01v8_lvt 40   1    1 {bias_set bias_p bias_drive}
     start_pullup        sky130_fd_pr__pfet_01v8     0.42 8    1 {vdd bias_start vss}
     start_sense         sky130_fd_pr__nfet_01v8_lvt 10   2    1 {vss bias_start bias_set}
     start_kick          sky130_fd_pr__nfet_01v8_lvt 1    1    1 {bias_set bias_p bias_start}
-    replica_source      sky130_fd_pr__pfet_01v8_lvt 20   2    1 {vdd bias_replica bias_p}
+    replica_source      sky130_fd_pr__pfet_01v8_lvt 10   1    1 {vdd bias_replica bias_p}
     replica_pair        sky130_fd_pr__pfet_01v8_lvt 55   1    2 {bias_replica bias_n input_mid}
     replica_load        sky130_fd_pr__nfet_01v8_lvt 5    2    1 {bias_source bias_n bias_n}
-    detect_source       sky130_fd_pr__pfet_01v8_lvt 20   2    1 {vdd bias_detect bias_p}
+    detect_source       sky130_fd_pr__pfet_01v8_lvt 10   1    1 {vdd bias_detect bias_p}
     detect_load         sky130_fd_pr__nfet_01v8_lvt 5    2    1 {vss bias_detect bias_detect}
-    common_source       sky130_fd_pr__pfet_01v8_lvt 40   2    1 {vdd common_tail bias_p}
+    common_source       sky130_fd_pr__pfet_01v8_lvt 20   1    1 {vdd common_tail bias_p}
     sense_pair          sky130_fd_pr__pfet_01v8_lvt 55   1    2 {common_tail common_drive common_mid}
     reference_pair      sky130_fd_pr__pfet_01v8_lvt 55   1    2 {common_tail common_spill reference}
     common_diode        sky130_fd_pr__nfet_01v8_lvt 2    1    2 {vss common_drive common_drive}
