@@ -22,7 +22,7 @@ if {[catch {bench::merged_netlist $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)} netli
 # ---------------------------------------------------------------------------
 # Levels
 # ---------------------------------------------------------------------------
-set levels_dbm      {-25 -12 -10 -8 -6 -4}
+set levels_dbm      {-25 -10 -8 -6 -4}
 set tone_hz         436.0e6
 set if_hz           2.0e6
 set lo_hz           434.0e6

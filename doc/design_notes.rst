@@ -307,6 +307,37 @@ the corner named.
    TIA would then extract to about 185 MOS devices against 151 and slow
    every two-tone run.
 
+5.8 Resistance of the virtual-ground nets
+   sum_p and sum_n ran as 0.4 um metal 2 bands about 400 um long, with Cf
+   at one end and the pair's gates near the other, and the extraction,
+   being capacitance only, left their resistance out. A nodal solve of
+   the drawn geometry with the kit's typical sheet and via resistances
+   gave 38.9 and 43.2 ohm from Rin to the gates, 88.6 and 91.5 ohm from Rf
+   and 105.1 and 98.5 ohm from Cf (sum_p and sum_n). Each sum now runs on
+   a 20 um metal 5 spine beside the axis, with six metal 4 lanes a net
+   over the pair that drop to the gate tracks through via stacks of five
+   cuts, and Rin and Rf rise through via stacks across their whole heads.
+   The same solve gives 0.90 and 0.92 ohm from Rin, 1.32 and 1.34 ohm from
+   Rf and 1.08 and 1.05 ohm from Cf. The new wiring adds capacitance that
+   the extraction carries (853 fF between the sums against 640 fF), which
+   cost 0.1 to 0.7 deg of differential margin in tia_loop.
+
+5.9 Output stage against the comparator's networks
+   On the drawn core the comparator's input networks cost about 0.45 dB
+   of IIP3 through the TIA's output stage (note 9.2), and the sampler's
+   IIP3 loss read 0.57 dB at tt. The output sources now carry 54 units,
+   1.3 mA per side, and the second-stage devices are 90 um, so the
+   networks' current is a smaller share of the stage's bias. Above the
+   Miller zero the loop gain goes as the second stage's gm times the
+   nulling resistor, so with the resistor unchanged the differential
+   margin fell to 42.8 deg and the common-mode loop became unstable at
+   ss_cold. The nulling resistor is halved to 495 ohm, which gives 79.8
+   deg and 74.2 deg at ss_cold. Every PMOS on bias_p is now a 10 um by 1 um
+   unit at the old W/L, so the tail needs six fingers instead of twelve.
+   The whole circuit draws 10.89 mW at tt against 8.39 mW before, and latch
+   recovery at ss_cold rose from 1.71 us to 2.43 us, because the
+   pull-downs now work against twice the source current.
+
 6 Quad and core layout
 ======================
 
@@ -517,8 +548,9 @@ the corner named.
    within 0.01%, so they settle for 0.15 us. The compression run stepped
    through eight levels of 0.6 us. P1dB lay between -9 and -7 dBm at every
    corner, and the figure is interpolated between the two levels around
-   it, so the levels of -18 and -14 dBm entered no figure and were
-   dropped. The run steps from -25 dBm to -12, -10, -8, -6 and -4 dBm. The dither headroom repeated a 3 us two-tone run of the whole
+   it, so the levels of -18, -14 and -12 dBm entered no figure (the gain
+   at -12 dBm was within 0.09 dB of that at -25 dBm at every corner) and
+   were dropped. The run steps from -25 dBm to -10, -8, -6 and -4 dBm. The dither headroom repeated a 3 us two-tone run of the whole
    circuit in each of five mismatch samples, although mismatch moves only
    the offsets. Its margin now comes from the block runs that model_im3
    already makes in each sample: the thresholds' half range and centre
