@@ -510,21 +510,24 @@ the corner named.
 9.2 The sampler's IIP3 loss on the drawn comparator
    Measured against the same extracted core with its comparator's devices
    taken out, connecting the clocked sampler cost 0.57 dB of IIP3 at tt,
-   against 0.19 dB between the block schematics. Three runs at tt and
-   -25 dBm split it. Without the sampler the 3.0 MHz product read
-   -75.2 dBc, with the comparator connected and its clock stopped
-   -74.3 dBc, and clocked -74.0 dBc. About 0.45 dB of IIP3 is therefore
-   the input networks' load on the TIA's output stage and about 0.12 dB
-   the clocked comparator. The clocked circuit also raises the IF bins
-   between the lines from about -110 dBc to about -100 dBc at -25 dBm
-   and to about -98 dBc at -35 dBm, so this added content scales with the
-   tones. It is the kickback of each decision, which follows the IF and
-   the dither, returned to the TIA's output through the network. At the
-   IM3 lines it adds a component of about -100 dBc in random phase, which
-   can move a -74 dBc product by up to 0.4 dB. Folding is not its source:
-   the 870.0 MHz product at the stopped taps is -124.5 dBc, and with the
-   sample clock moved to 16.99 MHz, which takes the folded products off
-   the IM3 bins, the bins between the lines stayed at -98 to -105 dBc.
+   against 0.19 dB between the block schematics. Runs at tt and -25 dBm
+   split it. Without the sampler the 3.0 MHz product read -75.2 dBc, with
+   the comparator connected and its clock stopped -74.3 dBc, and clocked
+   -74.0 dBc. About 0.45 dB of IIP3 is therefore the input networks' load
+   on the TIA's output stage, which the output stage of note 5.9 takes
+   out, and the rest the clocked comparator. The clocked run also raised
+   the IF bins between the lines from about -110 dBc to about -100 dBc,
+   which first looked like a spur that the sampler adds. It is the
+   simulator's error on the clocked circuit's sharp edges. With reltol at
+   1e-4 instead of 1e-3 those bins fell to -113 to -117 dBc, as without
+   the sampler, and the two IM3 products read -74.4 and -74.3 dBc. At the
+   default tolerance the clocked products moved by up to 0.7 dB between
+   two forms of the same netlist (note 9.3), so the clocked two-tone
+   figures carry about 0.2 dB of numerical error in IIP3, while runs
+   without a clocked comparator agree within 0.05 dB. Folding is not a
+   source either: the 870.0 MHz product at the stopped taps is -124.5 dBc.
+   The two-tone bench keeps the default tolerance, which a run at 1e-4
+   would triple in time, and the datasheet gives the error with the loss.
 
 9.3 Time of the whole-circuit runs
    A clean-clone CI run used 340 CPU-minutes. Three changes leave every
@@ -536,7 +539,9 @@ the corner named.
    device a finger (253 MOS lines in the whole circuit, 106 after the
    merge), and loading the devices took 69% of the run time. A 0.8 us
    conversion run at tt with nominal models gave the port impedance within
-   0.04% and the IF within 0.02% in 58% of the time. In a mismatch sample
+   0.04% and the IF within 0.02% in 58% of the time. The clocked two-tone
+   run at reltol 1e-4 gave the worse IM3 product within 0.1 dB of the
+   unmerged netlist's. In a mismatch sample
    each merged device draws once for its total area, which has the same
    spread as the fingers drawn one by one. The threshold searches take a
    500 ps longest step, which gave the 16 thresholds of a 100 ps step
