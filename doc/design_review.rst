@@ -439,9 +439,13 @@ that covers it.
      - medium
      - The loss is measured on the extracted core with the drawn
        comparator, against the same core with the comparator's devices
-       taken out. The added content is the decisions' kickback through the
-       input network (design note 9.2).
-     - twotone at every corner, held by sampler_iip3_loss.
+       taken out. Most of it was the networks' load on the TIA's output
+       stage, which a stronger stage takes out; the content near the lines
+       that the clocked run added is the simulator's error on the clocked
+       edges, about 0.2 dB of IIP3 at the default tolerance (design notes
+       5.9 and 9.2).
+     - twotone at every corner, held by sampler_iip3_loss, and a run of
+       the clocked circuit at reltol 1e-4 outside CI.
    * - 28
      - The comparator's pairs were one row without dummies, the latch
        PMOS two cells 18 um apart, no guard ring, and the wiring alone gave
