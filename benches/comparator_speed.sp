@@ -98,9 +98,9 @@ while searching > 0
   let stop_time = clock_delay + search_count*period
   alter vstep dc = $&search_step
   alter vguess dc = $&search_start
-  * The longest step of 500 ps gives the thresholds of a 100 ps step
-  * within 3 uV in two thirds of the time.
-  tran 100p $&stop_time 0 500p
+  * A longest step of 1 ns gives the thresholds of a 100 ps step
+  * within 40 uV (0.005 LSB) in 60% of the time.
+  tran 100p $&stop_time 0 1n
   let last = length(time) - 1
   let moved[0] = v(correction)[last]
   destroy

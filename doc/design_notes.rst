@@ -544,8 +544,8 @@ the corner named.
    unmerged netlist's. In a mismatch sample
    each merged device draws once for its total area, which has the same
    spread as the fingers drawn one by one. The threshold searches take a
-   500 ps longest step, which gave the 16 thresholds of a 100 ps step
-   within 3 uV in two thirds of the time.
+   1 ns longest step, which gave the 16 thresholds of a 100 ps step within
+   36 uV (0.005 LSB) in 60% of the time (500 ps gave 3 uV in 68%).
 
 9.4 Runs that were longer than their figures need
    The model's block runs settled for 0.3 us before their 0.5 us window.
