@@ -100,11 +100,16 @@ XMCP3  clock_inverse    clock_stage_two  vdd          vdd  sky130_fd_pr__pfet_01
 * holds. Their gain before the latch is low, so the latch PMOS are wide,
 * since their mismatch reaches the taps divided by that gain.
 
-* tails, wide triode switches
-XMTI   tail_if          clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
-+ ad=2.32    as=2.32    pd=16.58  ps=16.58
-XMTD   tail_dither      clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
-+ ad=2.32    as=2.32    pd=16.58  ps=16.58
+* Tails, wide triode switches, each drawn as two halves at the ends of
+* the pair rows so that both sides see the same tail wiring.
+XMTI1  tail_if          clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58   ps=8.58
+XMTI2  tail_if          clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58   ps=8.58
+XMTD1  tail_dither      clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58   ps=8.58
+XMTD2  tail_dither      clock_inverse    vdd          vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58   ps=8.58
 * IF pair, regular Vt for matching
 XMIP   drain_inp        tap_inp          tail_if      vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
 + ad=1.16    as=2.32    pd=8.58   ps=17.16
@@ -115,12 +120,36 @@ XMDP   drain_inp        tap_dp           tail_dither  vdd  sky130_fd_pr__pfet_01
 + ad=1.16    as=2.32    pd=8.58   ps=17.16
 XMDN   drain_inn        tap_dn           tail_dither  vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2
 + ad=1.16    as=2.32    pd=8.58   ps=17.16
-* Make the cross-coupled PMOS wide rather than long, since at 0.5 um
-* they regenerate too slowly and take 6.5 ns at ss_cold.
-XMLP   latch_inp        latch_inn        drain_inp    vdd  sky130_fd_pr__pfet_01v8      w=32    l=0.15  nf=2
-+ ad=4.64    as=9.28    pd=32.58  ps=65.16
-XMLN   latch_inn        latch_inp        drain_inn    vdd  sky130_fd_pr__pfet_01v8      w=32    l=0.15  nf=2
-+ ad=4.64    as=9.28    pd=32.58  ps=65.16
+* pair rows' end dummies, off, gate and outer column at vdd
+XMPE1  tail_if          vdd              vdd          vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1
++ ad=0       as=1.16    pd=0      ps=8.58
+XMPE2  tail_if          vdd              vdd          vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1
++ ad=0       as=1.16    pd=0      ps=8.58
+XMPE3  tail_if          vdd              vdd          vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1
++ ad=0       as=1.16    pd=0      ps=8.58
+XMPE4  tail_if          vdd              vdd          vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1
++ ad=0       as=1.16    pd=0      ps=8.58
+* Make the cross-coupled PMOS low-Vt, since the drains must charge to
+* their threshold before the latch acts: at 0.15 um regular Vt the drawn
+* latch decided at 1 mV in 5.8 ns at ss_cold. Keep the wide integrating
+* capacitors with them, since the lower threshold lowers the gain ahead
+* of the latch. Four 8 um fingers each, two units of two interleaved.
+XMLP   latch_inp        latch_inn        drain_inp    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.35  nf=4
++ ad=4.64    as=6.96    pd=33.16  ps=49.74
+XMLN   latch_inn        latch_inp        drain_inn    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.35  nf=4
++ ad=4.64    as=6.96    pd=33.16  ps=49.74
+* latch row's dummies, off, gates at vdd: one at each end, three between
+* the units, which join the two drains
+XMDLE1 drain_inp        vdd              vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1
++ ad=0       as=2.32    pd=0      ps=16.58
+XMDLE2 drain_inn        vdd              vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1
++ ad=0       as=2.32    pd=0      ps=16.58
+XMDLM1 drain_inp        vdd              drain_inn    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1
++ ad=0       as=0       pd=0      ps=0
+XMDLM2 drain_inp        vdd              drain_inn    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1
++ ad=0       as=0       pd=0      ps=0
+XMDLM3 drain_inp        vdd              drain_inn    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1
++ ad=0       as=0       pd=0      ps=0
 * cross-coupled NMOS, regeneration
 XMNP   latch_inp        latch_inn        vss          vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1
 + ad=1.16    as=1.16    pd=8.58   ps=8.58

@@ -88,11 +88,11 @@ proc place {name device x y orientation parameters} {
 }
 
 # label on a patch of metal in this cell, as a port when an index is given
-proc pin {name layer x y {index 0}} {
-    rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+proc pin {name layer x y {index 0} {half 0.3}} {
+    rect $layer [expr {$x - 0.3}] [expr {$y - $half}] [expr {$x + 0.3}] [expr {$y + $half}]
     global origin_x origin_y
-    box values [internal [expr {$x - 0.3 + $origin_x}]] [internal [expr {$y - 0.3 + $origin_y}]] \
-               [internal [expr {$x + 0.3 + $origin_x}]] [internal [expr {$y + 0.3 + $origin_y}]]
+    box values [internal [expr {$x - 0.3 + $origin_x}]] [internal [expr {$y - $half + $origin_y}]] \
+               [internal [expr {$x + 0.3 + $origin_x}]] [internal [expr {$y + $half + $origin_y}]]
     label $name FreeSans 0.4um 0 0 0 c $layer
     if {$index > 0} {
         port make $index
@@ -147,7 +147,7 @@ set tap_capacitor_y    [expr {$first_capacitor_y + 2.5 * $unit_pitch + 1.2}]
 
 # StrongARM and logic, relative to the pair's centre
 set core_x            103.5
-set core_y             93.5
+set core_y             94.0
 
 # Middle tracks run along the bottom and first-node tracks across the
 # middle of the stripes, through the first group's middle plate, since
@@ -156,9 +156,15 @@ set middle_track {inp 2.6 inn 3.2 dp 3.8 dn 4.4}
 set first_track  [dict create \
     inp [expr {$first_capacitor_y - 1.2}] inn [expr {$first_capacitor_y - 0.6}] \
     dp  $first_capacitor_y                dn  [expr {$first_capacitor_y + 0.6}]]
-set tap_track    [dict create \
-    inp [expr {$core_y + 3.8}] dn [expr {$core_y + 3.0}] \
-    inn [expr {$core_y - 3.0}] dp [expr {$core_y - 3.8}]]
+# Tap tracks run in pairs above the pair rows, and again below them
+# from the joins on the left.
+set upper_tracks {shield 5.7 inp 6.3 inn 6.9 shield 7.5 dp 8.1 dn 8.7 shield 9.3}
+set tap_track    [dict create]
+foreach {net y} $upper_tracks {
+    if {$net ne "shield"} {
+        dict set tap_track $net [expr {$core_y + $y}]
+    }
+}
 
 # ---------------------------------------------------------------------------
 # Rails
@@ -377,225 +383,415 @@ pin dn metal3 7.9 0.3 4
 # ---------------------------------------------------------------------------
 # StrongARM
 # ---------------------------------------------------------------------------
-# Local coordinates from the pair's centre. The pair is one row of eight
-# fingers, A C D B B D C A for the IF pair (A, B) and the dither pair
-# (C, D), so that both pairs share one centroid.
+# Local coordinates from the pair's centre. Each net has its mirror image
+# about x = 0 in its partner (inp and inn, dp and dn, the two drains, the
+# two latch nodes), so that the wiring couples alike into both sides; the
+# tails, the inverse clock and vss are their own images.
 at_origin $core_x $core_y
-set pair_pitch 1.29
-
-proc pair_column {index} {
-    global pair_pitch
-    return [expr {-5.16 + $index * $pair_pitch}]
-}
-proc pair_finger {index} {
-    global pair_pitch
-    return [expr {-4.515 + $index * $pair_pitch}]
-}
 
 # A generator cell without its top or bottom gate contacts is centred on
-# what remains, so the diffusion of such a PMOS sits 0.18 um above the
-# cell's centre and that of such an NMOS 0.155 um below.
+# what remains, so its diffusion sits 0.18 um (PMOS) or 0.155 um (NMOS)
+# from the cell's centre.
 set pmos_shift 0.18
 set nmos_shift 0.155
 
-# m2 tracks below the PMOS: each latch node between vss shields, then the
-# inverse clock. Keep a shield between the two latch tracks, since side by
-# side they coupled 3.6 fF, which the opposite swings of regeneration
-# double, and slowed the decision at ss_cold.
-set shield_tracks    {-10.0 -12.0 -14.0}
-set latch_inp_track  -11.0
-set latch_inn_track  -13.0
-set clock_track      -15.0
+# m3 columns either side: tail, inverse clock, upper-row drain, lower-row
+# drain; tap joins on the left
+set tail_drop      7.2
+set clock_drop     8.0
+set upper_drop     8.8
+set lower_drop     9.6
+set shield_x      -10.4
+set join_x         {inp -11.2 inn -12.0 dp -12.8 dn -13.6}
+set ring_x         13.8
+set ring_top       10.5
+set ring_bottom   -20.6
 
-place pair      sky130_fd_pr__pfet_01v8 0      0 "" {w 4 l 1 nf 8 guard 0}
-place latch_p   sky130_fd_pr__pfet_01v8 -9.0   0 "" {w 16 l 0.15 nf 2 guard 0}
-place latch_n   sky130_fd_pr__pfet_01v8 9.0    0 h  {w 16 l 0.15 nf 2 guard 0}
-place tail_if   sky130_fd_pr__pfet_01v8 -13.5 -$pmos_shift "" {w 8 l 0.15 nf 1 guard 0 topc 0}
-place tail_dith sky130_fd_pr__pfet_01v8 13.5  -$pmos_shift h  {w 8 l 0.15 nf 1 guard 0 topc 0}
+# rows
+set row_y          2.6
+set tail_half_x    5.6
+set latch_row_y   -16.0
+set latch_straps  {latch_inp -13.0 drain_inp -14.2 drain_inn -15.4 latch_inn -16.6}
+set inverter_x     11.5
+set inverter_y    -13.8
+set nmos_row_y    -26.0
+set bus_top       -28.4
+set bus_bottom    -29.45
 
-# ties
-set ring_half 14.6
-box values [internal [expr {-$ring_half + $origin_x}]] [internal [expr {-9.7 + $origin_y}]] \
-           [internal [expr {$ring_half + $origin_x}]] [internal [expr {10.5 + $origin_y}]]
-sky130::nwell_draw
-
-# pair sources and drains, m2 straps over the diffusion
-set pair_nets {tail_if drain_inp tail_dither drain_inn tail_if drain_inn tail_dither drain_inp tail_if}
-set strap_y   {tail_if 1.35 drain_inn 0.45 drain_inp -0.45 tail_dither -1.35}
-for {set index 0} {$index <= 8} {incr index} {
-    via 1 [pair_column $index] [dict get $strap_y [lindex $pair_nets $index]]
+proc pair_column {index} {
+    return [expr {($index - 3) * 1.29}]
 }
-# Both drain straps span all eight fingers, so that each drain lies over
-# every gate equally and couples the same charge into each tap.
-horizontal metal2 1.35  -13.28 [pair_column 8]
-horizontal metal2 0.45  [pair_column 0] 9.48
-horizontal metal2 -0.45 -9.48 [pair_column 8]
-horizontal metal2 -1.35 [pair_column 2] 13.28
-
-# tails and latch sources onto the straps
-foreach {x y} {-13.28 1.35 13.28 -1.35 -9.48 -0.45 -8.52 -0.45 8.52 0.45 9.48 0.45} {
-    via 1 $x $y
+proc pair_finger {index} {
+    return [expr {($index - 2.5) * 1.29}]
+}
+proc latch_column {index} {
+    return [expr {($index - 6.5) * 0.64}]
+}
+proc latch_finger {index} {
+    return [expr {($index - 6) * 0.64}]
 }
 
-# tail sources up to the ring
-vertical metal1 -13.72 3.9 10.5 0.23
-vertical metal1 13.72 3.9 10.5 0.23
-
-# Gate lines start 0.03 um inside their pads, so that their ends do not
-# reach towards the source and drain columns.
-# pair gates: A and D from the top pads, B and C from the bottom pads
-foreach {finger y} {0 3.8 7 3.8 2 3.0 5 3.0} {
-    vertical metal1 [pair_finger $finger] 2.35 $y
-}
-horizontal metal1 3.8 [pair_finger 0] [pair_finger 7]
-horizontal metal1 3.0 [pair_finger 2] [pair_finger 5]
-foreach {finger y} {1 -3.8 6 -3.8 3 -3.0 4 -3.0} {
-    vertical metal1 [pair_finger $finger] -2.35 $y
-}
-horizontal metal1 -3.8 [pair_finger 1] [pair_finger 6]
-horizontal metal1 -3.0 [pair_finger 3] [pair_finger 4]
-
-# taps leave to the left on their tracks
-foreach {input finger} {inp 0 dn 2 inn 3 dp 1} {
-    set y [expr {[dict get $tap_track $input] - $core_y}]
-    set x [pair_finger $finger]
-    via 1 $x $y
-    horizontal metal2 $y $x [expr {[dict get $stripe third_$input] - $core_x}]
-}
-# The tap tracks pass over latch_p, whose sources are drain_inp, on their
-# way out. Carry all four out over latch_n too, and the drain_inn drop up
-# across them, so that each drain couples alike to every tap.
-foreach {input finger} {inp 0 dn 2 inn 3 dp 1} {
-    set y [expr {[dict get $tap_track $input] - $core_y}]
-    horizontal metal2 $y [pair_finger $finger] 10.0
+# m1 column to m3 beside a small device: via on the column, m2 up 0.6 um
+proc column_rise {x y height} {
+    column_via $x $y $height
+    vertical metal2 $x $y [expr {$y + 0.6}]
+    via 2 $x [expr {$y + 0.6}]
 }
 
-# latch drains down to the latch tracks
-foreach {x drop track} [list -9.0 -7.4 $latch_inp_track 9.0 7.4 $latch_inn_track] {
-    via 1 $x -6.0
-    horizontal metal2 -6.0 $x $drop
-    via 2 $drop -6.0
-    vertical metal3 $drop -6.0 $track
-    via 2 $drop $track
+# mcons along one side of a ring, under an m1 strap
+proc ring_side {x1 y1 x2 y2 width} {
+    global origin_x origin_y
+    box values [internal [expr {min($x1, $x2) - 0.085 + $origin_x}]] [internal [expr {min($y1, $y2) - 0.085 + $origin_y}]] \
+               [internal [expr {max($x1, $x2) + 0.085 + $origin_x}]] [internal [expr {max($y1, $y2) + 0.085 + $origin_y}]]
+    sky130::mcon_draw
+    if {$x1 == $x2} {
+        vertical metal1 $x1 $y1 $y2 $width
+    } else {
+        horizontal metal1 $y1 $x1 $x2 $width
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Input pairs and tails
+# ---------------------------------------------------------------------------
+# Two rows of six 4 um fingers, A C D B over B D C A for the IF pair (A, B)
+# and the dither pair (C, D), with a dummy at each end whose gate and
+# outer column are at vdd. Gates leave outwards, so the tail columns run
+# through the gap between the rows to both tail straps on the centreline.
+place pair_upper sky130_fd_pr__pfet_01v8 0 [expr {$row_y + $pmos_shift}] "" {w 4 l 1 nf 6 guard 0 botc 0}
+place pair_lower sky130_fd_pr__pfet_01v8 0 [expr {-$row_y - $pmos_shift}] "" {w 4 l 1 nf 6 guard 0 topc 0}
+
+# Each tail is two 4 um halves, one at each end of the rows, with their
+# gates facing the centreline.
+foreach {side name} {-1 left 1 right} {
+    set x [expr {$side * $tail_half_x}]
+    place tail_if_$name sky130_fd_pr__pfet_01v8 $x [expr {$row_y - $pmos_shift}] "" \
+        {w 4 l 0.15 nf 1 guard 0 topc 0}
+    place tail_dither_$name sky130_fd_pr__pfet_01v8 $x [expr {-$row_y + $pmos_shift}] "" \
+        {w 4 l 0.15 nf 1 guard 0 botc 0}
+}
+
+# tail columns through the gap, onto their straps
+foreach index {1 3 5} {
+    vertical metal1 [pair_column $index] -0.9 0.9 0.23
+}
+horizontal metal2 0.3  -$tail_drop [expr {$tail_half_x - 0.22}]
+horizontal metal2 -0.3 [expr {0.22 - $tail_half_x}] $tail_drop
+foreach {index y} {1 0.3 5 0.3 3 -0.3} {
+    via 1 [pair_column $index] $y
+}
+foreach side {-1 1} {
+    set drain [expr {$side * ($tail_half_x - 0.22)}]
+    via 1 $drain 1.2
+    vertical metal2 $drain 1.2 0.3
+    via 1 $drain -1.2
+    vertical metal2 $drain -1.2 -0.3
+}
+via 2 -$tail_drop 0.3
+via 2 $tail_drop -0.3
+
+# tail gates joined on the centreline and out to the clock columns
+foreach side {-1 1} {
+    set x    [expr {$side * $tail_half_x}]
+    set drop [expr {$side * $clock_drop}]
+    vertical metal1 $x -0.28 0.28 0.29
+    horizontal metal1 0 $x $drop 0.29
+    vertical metal1 $drop 0 -0.45 0.29
+    stack $drop 0
+}
+
+# Tail sources and dummies: the upper ones up to the ring, the lower ones
+# down to the dummies' vdd line under the latch
+foreach side {-1 1} {
+    set source [expr {$side * ($tail_half_x + 0.22)}]
+    vertical metal1 $source 1.0 $ring_top 0.23
+    vertical metal1 $source -1.0 -11.1 0.23
+    foreach sign {1 -1} {
+        set column [pair_column [expr {3 + 3 * $side}]]
+        set pad    [expr {$sign * ($row_y + 2.32)}]
+        rect metal1 [expr {$column + $side * 0.115}] [expr {$pad - $sign * 0.6}] \
+                    [expr {$column - $side * 0.37}] [expr {$pad + $sign * 0.115}]
+        horizontal metal1 [expr {$sign * ($row_y + 2.3)}] $column $source
+    }
+}
+
+# Drains: a strap over each half row, out to the m3 columns
+foreach {sign side net drop} [list 1 -1 inp $upper_drop 1 1 inn $upper_drop \
+                                   -1 -1 inn $lower_drop -1 1 inp $lower_drop] {
+    set y [expr {$sign * $row_y}]
+    horizontal metal2 $y [expr {$side * 0.3}] [expr {$side * $drop}]
+    via 1 [pair_column [expr {3 + $side}]] $y
+    via 2 [expr {$side * $drop}] $y
+}
+
+# ---------------------------------------------------------------------------
+# Tap tracks
+# ---------------------------------------------------------------------------
+# Each tap has one track above the rows and one below, joined on the left,
+# and each pair of taps lies between vss shields. The order within a pair
+# turns over below the rows, so that each tap has one near track and one
+# far one. An m3 shield stands between the joins and the drains' columns.
+set lower_tracks {shield -5.7 inn -6.3 inp -6.9 shield -7.5 dn -8.1 dp -8.7 shield -9.3}
+set gates_upper  {1 inp 2 dp 3 dn 4 inn}
+set gates_lower  {1 inn 2 dn 3 dp 4 inp}
+set track_left   [expr {[dict get $stripe third_inp] - $core_x}]
+set shield_left  [expr {[lindex $join_x end] - 0.2}]
+foreach {net y} $upper_tracks {
+    if {$net eq "shield"} {
+        horizontal metal2 $y $track_left 4.3
+    } else {
+        horizontal metal2 $y [expr {[dict get $stripe third_$net] - $core_x}] 4.3
+    }
+}
+foreach {net y} $lower_tracks {
+    if {$net eq "shield"} {
+        horizontal metal2 $y $shield_left 4.3
+    } else {
+        set join [dict get $join_x $net]
+        set upper [dict get $tap_track $net]
+        set upper [expr {$upper - $core_y}]
+        horizontal metal2 $y $join 4.3
+        vertical metal3 $join $upper $y
+        via 2 $join $upper
+        via 2 $join $y
+    }
+}
+vertical metal3 $shield_x 9.3 -9.3
+foreach {gates sign tracks} [list $gates_upper 1 $upper_tracks $gates_lower -1 $lower_tracks] {
+    foreach {finger net} $gates {
+        set x [pair_finger $finger]
+        set y [dict get $tracks $net]
+        vertical metal1 $x [expr {$sign * ($row_y + 2.32)}] $y 0.29
+        via 1 $x $y
+    }
+}
+
+# vss spine on the axis, through the shields and down to the rail
+vertical metal3 0 9.3 [expr {1.0 - $core_y}]
+foreach {net y} $upper_tracks {
+    if {$net eq "shield"} {
+        foreach x [list 0 $shield_x] {
+            via 2 $x $y
+            via 2 $x -$y
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Integrating capacitors
+# ---------------------------------------------------------------------------
+# One over each half of the upper row, bottom plates joined across the
+# spine, top plates out on m4 to the drains' columns. The foreign m3
+# columns keep 1.34 um from the plates, as Magic's deck asks.
+set integrating_side 3.3
+set plate_inner      0.25
+set landing_y        3.4
+foreach {side name drop} [list -1 p $upper_drop 1 n $upper_drop] {
+    set centre [expr {$side * ($plate_inner + $integrating_side / 2.0 + 0.93)}]
+    place integrating_$name sky130_fd_pr__cap_mim_m3_1 $centre $row_y [expr {$side < 0 ? "" : "h"}] \
+        [list w $integrating_side l $integrating_side nx 1 ny 1]
+    set outer [expr {$side * ($plate_inner + $integrating_side + 1.66)}]
+    rect metal4 [expr {$side * $drop + $side * 0.3}] [expr {$landing_y - 0.3}] \
+                [expr {$outer - $side * 0.5}] [expr {$landing_y + 0.3}]
+    via 3 [expr {$side * $drop}] $landing_y
+}
+set plate_half [expr {$integrating_side / 2.0 + 0.2}]
+rect metal3 -0.5 [expr {$row_y - $plate_half}] 0.5 [expr {$row_y + $plate_half}]
+
+# Drains' columns down to the latch row, all to the lower drain strap
+# so that both drains carry the same length
+foreach {side drop net} [list -1 $upper_drop drain_inp 1 $upper_drop drain_inn \
+                              -1 $lower_drop drain_inn 1 $lower_drop drain_inp] {
+    set x [expr {$side * $drop}]
+    set top [expr {$drop == $upper_drop ? $landing_y : -$row_y}]
+    vertical metal3 $x $top [dict get $latch_straps drain_inn]
+    via 2 $x [dict get $latch_straps $net]
+}
+
+# ---------------------------------------------------------------------------
+# Latch PMOS
+# ---------------------------------------------------------------------------
+# One row of thirteen 8 um fingers, P P and N N twice, with a dummy at each
+# end and between each unit, all dummies' gates at vdd. Each unit shares
+# its latch node's column and has its drain's columns at its sides.
+set latch_nets  {vdd drain_inp latch_inp drain_inp drain_inn latch_inn drain_inn
+                 drain_inp latch_inp drain_inp drain_inn latch_inn drain_inn vdd}
+set latch_lines  {vdd -11.1 latch_inp -10.5 latch_inn -9.9}
+set latch_pad    [expr {$latch_row_y + 4.32}]
+
+place latch sky130_fd_pr__pfet_01v8_lvt 0 [expr {$latch_row_y + $pmos_shift}] "" \
+    {w 8 l 0.35 nf 13 guard 0 botc 0}
+
+# straps over the row
+foreach {net left right} [list drain_inp -$upper_drop $lower_drop drain_inn -$lower_drop $upper_drop \
+                               latch_inp [expr {0.6 - $inverter_x}] [latch_column 8] \
+                               latch_inn [latch_column 5] [expr {$inverter_x - 0.6}]] {
+    horizontal metal2 [dict get $latch_straps $net] $left $right
+}
+set index 0
+foreach net $latch_nets {
+    if {[dict exists $latch_straps $net]} {
+        via 1 [latch_column $index] [dict get $latch_straps $net]
+    }
+    incr index
+}
+
+# gates: P units to latch_inn, N units to latch_inp, dummies to vdd
+foreach {first net} {1 latch_inn 4 latch_inp 7 latch_inn 10 latch_inp} {
+    rect metal1 [expr {[latch_finger $first] - 0.155}] [expr {$latch_pad - 0.115}] \
+                [expr {[latch_finger [expr {$first + 1}]] + 0.155}] [expr {$latch_pad + 0.115}]
+    set x [latch_column [expr {$first + 1}]]
+    vertical metal1 $x $latch_pad [dict get $latch_lines $net] 0.29
+    via 1 $x [dict get $latch_lines $net]
+}
+foreach finger {0 3 6 9 12} {
+    set x [latch_finger $finger]
+    vertical metal1 $x $latch_pad [dict get $latch_lines vdd] 0.29
+    via 1 $x [dict get $latch_lines vdd]
+}
+foreach side {-1 1} {
+    set column [latch_column [expr {$side < 0 ? 0 : 13}]]
+    rect metal1 [expr {$column + $side * 0.115}] -12.3 [expr {$column - $side * 0.36}] [expr {$latch_pad + 0.115}]
+}
+horizontal metal2 [dict get $latch_lines vdd] -$ring_x $ring_x
+foreach x [list -$ring_x [expr {-$tail_half_x - 0.22}] [expr {$tail_half_x + 0.22}] $ring_x] {
+    via 1 $x [dict get $latch_lines vdd]
+}
+
+# gate lines to their straps at the row's ends
+horizontal metal2 [dict get $latch_lines latch_inp] -4.9 [latch_column 11]
+horizontal metal2 [dict get $latch_lines latch_inn] [latch_column 2] 4.9
+foreach {x net} {-4.9 latch_inp 4.9 latch_inn} {
+    vertical metal3 $x [dict get $latch_lines latch_inn] [dict get $latch_straps latch_inn]
+    via 2 $x [dict get $latch_lines $net]
+    via 2 $x [dict get $latch_straps $net]
+}
+
+# ---------------------------------------------------------------------------
+# First inverters
+# ---------------------------------------------------------------------------
+# One beside each latch node, mirrored, inside the StrongARM's ring; each
+# drives an m3 column on its outer side.
+foreach {side name net} {-1 reset latch_inp 1 set latch_inn} {
+    set x [expr {$side * $inverter_x}]
+    place ${name}_buffer_p sky130_fd_pr__pfet_01v8 $x [expr {$inverter_y - $pmos_shift}] "" \
+        {w 1 l 0.15 nf 1 guard 0 topc 0}
+    place ${name}_buffer_n sky130_fd_pr__nfet_01v8 $x [expr {$nmos_row_y + $nmos_shift}] "" \
+        {w 0.42 l 0.15 nf 1 guard 0 botc 0}
+    vertical metal1 $x [expr {$inverter_y - 0.85}] [expr {$nmos_row_y + 0.515}] 0.29
+
+    # node from its strap's end on an m3 jog, under the PMOS
+    set jog [expr {$side * ($inverter_x - 0.6)}]
+    set strap [dict get $latch_straps $net]
+    via 2 $jog $strap
+    vertical metal3 $jog $strap -14.9
+    via 2 $jog -14.9
+    horizontal metal2 -14.9 $jog $x
+    via 1 $x -14.9
+
+    set source [expr {$side * ($inverter_x + 0.22)}]
+    set drain  [expr {$side * ($inverter_x - 0.22)}]
+    set drop   [expr {$side * ($inverter_x + 1.0)}]
+    vertical metal1 $source $inverter_y -12.5 0.23
+    horizontal metal1 -12.5 $source [expr {$side * $ring_x}]
+    vertical metal1 $source [expr {$nmos_row_y - 0.21}] $bus_top 0.23
+    foreach {y height} [list $inverter_y 1.0 $nmos_row_y 0.42] {
+        column_via $drain $y $height
+        horizontal metal2 $y $drain $drop
+        via 2 $drop $y
+    }
+}
+vertical metal3 [expr {-$inverter_x - 1.0}] $inverter_y -31.0
+vertical metal3 [expr {$inverter_x + 1.0}] $nmos_row_y -7.6
+via 2 [expr {$inverter_x + 1.0}] -7.6
+
+# ---------------------------------------------------------------------------
+# Latch NMOS and resets
+# ---------------------------------------------------------------------------
+# One row under the latch, mirrored: latch pair on the axis, then the
+# latch, drain and tail resets outwards. Drains face the axis.
+set nmos_devices {latch 0.9 4 reset_latch 2.5 0.5 reset_drain 4.1 0.5 reset_tail 7.42 0.5}
+foreach {name offset width} $nmos_devices {
+    foreach {side end} {-1 p 1 n} {
+        set x [expr {$side * $offset}]
+        place ${name}_$end sky130_fd_pr__nfet_01v8 $x [expr {$nmos_row_y + $nmos_shift}] "" \
+            [list w $width l 0.15 nf 1 guard 0 botc 0]
+        vertical metal1 [expr {$x + $side * 0.22}] [expr {$nmos_row_y - $width / 2.0}] $bus_top 0.23
+    }
+}
+
+# latch drains, latch reset drains and the latch nodes' m3 columns
+foreach side {-1 1} {
+    set inner [expr {$side * 0.68}]
+    set reset [expr {$side * 2.28}]
+    via 1 $inner $nmos_row_y
+    column_via $reset $nmos_row_y 0.5
+    horizontal metal2 $nmos_row_y $reset $inner
+    via 2 [expr {$side * 1.6}] $nmos_row_y
+    set strap [dict get $latch_straps [expr {$side < 0 ? "latch_inp" : "latch_inn"}]]
+    vertical metal3 [expr {$side * 1.6}] $nmos_row_y [dict get $latch_straps latch_inp]
+    via 2 [expr {$side * 1.6}] $strap
 }
 
 # latch gates, crossed
-foreach {x_top x_bottom x_drop track} [list -8.76 -9.24 -10.4 $latch_inn_track 8.76 9.24 10.4 $latch_inp_track] {
-    vertical metal1 $x_top 8.35 9.0 0.29
-    via 1 $x_top 9.0
-    horizontal metal2 9.0 $x_top $x_drop
-    vertical metal1 $x_bottom -8.35 -9.0 0.29
-    via 1 $x_bottom -9.0
-    horizontal metal2 -9.0 $x_bottom $x_drop
-    via 2 $x_drop 9.0
-    via 2 $x_drop -9.0
-    vertical metal3 $x_drop 9.0 $track
-    via 2 $x_drop $track
+foreach {side level} {-1 -23.3 1 -22.7} {
+    set x [expr {$side * 0.9}]
+    vertical metal1 $x [expr {$nmos_row_y + 2.305}] $level 0.29
+    via 1 $x $level
+    horizontal metal2 $level $x [expr {-$side * 1.6}]
+    via 2 [expr {-$side * 1.6}] $level
 }
 
-# tail gates down to the clock track
-foreach {x x_drop} {-13.5 -12.6 13.5 12.6} {
-    vertical metal1 $x -4.35 -5.0 0.29
-    via 1 $x -5.0
-    horizontal metal2 -5.0 $x $x_drop
-    via 2 $x_drop -5.0
-    vertical metal3 $x_drop -5.0 $clock_track
-    via 2 $x_drop $clock_track
+# drain and tail resets up their m3 columns
+foreach side {-1 1} {
+    set drain [expr {$side * 3.88}]
+    column_rise $drain $nmos_row_y 0.5
+    vertical metal3 $drain [expr {$nmos_row_y + 0.6}] [dict get $latch_straps drain_inp]
+    via 2 $drain [dict get $latch_straps [expr {$side < 0 ? "drain_inp" : "drain_inn"}]]
+    set tail [expr {$side * $tail_drop}]
+    column_rise $tail $nmos_row_y 0.5
+    vertical metal3 $tail [expr {$nmos_row_y + 0.6}] [expr {-$side * 0.3}]
 }
 
-# latch, clock and inverse clock tracks
-set logic_pitch 3.6
-proc logic_x {index} {
-    global logic_pitch
-    return [expr {18.0 + $index * $logic_pitch}]
+# reset gates onto the inverse clock line
+set clock_line [expr {$nmos_row_y + 1.2}]
+foreach {name offset width} [lrange $nmos_devices 3 end] {
+    foreach side {-1 1} {
+        set x [expr {$side * $offset}]
+        vertical metal1 $x [expr {$nmos_row_y + 0.555}] $clock_line 0.29
+        via 1 $x $clock_line
+    }
 }
-# Both latch tracks span the same length between vss shields tied on the
-# axis, so that the latch nodes carry equal wiring loads and no clock edge
-# reaches one of them more than the other.
-set track_end [expr {[logic_x 1] + 0.4}]
-foreach y [list {*}$shield_tracks $latch_inp_track $latch_inn_track] {
-    horizontal metal2 $y -10.8 $track_end
+foreach side {-1 1} {
+    vertical metal3 [expr {$side * $clock_drop}] 0.45 $clock_line
+    via 2 [expr {$side * $clock_drop}] $clock_line
 }
-foreach y $shield_tracks {
-    via 1 0 $y
-}
-vertical metal1 0 [lindex $shield_tracks 0] -20.0
-horizontal metal2 $clock_track -12.6 [expr {[logic_x 8] + 1.3}]
 
 # ---------------------------------------------------------------------------
-# StrongARM NMOS
+# StrongARM ties
 # ---------------------------------------------------------------------------
-# Gates are contacted on top only, so that sources run straight down to
-# the vss bus. Drains sit on the outer column of each device.
-set nmos_y -17.5
-set strongarm_nmos {
-    latch_np -3.0  4   latch_nn 3.0  4
-    reset_lp -6.0  0.5 reset_ln 6.0  0.5
-    reset_dp -9.0  0.5 reset_dn 9.0  0.5
-    reset_ti -12.0 0.5 reset_td 12.0 0.5
-}
-foreach {name x width} $strongarm_nmos {
-    place $name sky130_fd_pr__nfet_01v8 $x [expr {$nmos_y + $nmos_shift}] "" \
-        [list w $width l 0.15 nf 1 guard 0 botc 0]
-    set source [expr {$x < 0 ? $x + 0.22 : $x - 0.22}]
-    vertical metal1 $source [expr {$nmos_y - $width / 2.0}] -20.0 0.23
-}
-set nmos_ring 13.4
-box values [internal [expr {-$nmos_ring + $origin_x}]] [internal [expr {-21.0 + $origin_y}]] \
-           [internal [expr {$nmos_ring + $origin_x}]] [internal [expr {-14.3 + $origin_y}]]
+# One n-well and ring round the pairs, the latch PMOS and the first
+# inverters; a p ring round the NMOS, whose bottom side is the vss bus.
+box values [internal [expr {-$ring_x + $origin_x}]] [internal [expr {$ring_bottom + $origin_y}]] \
+           [internal [expr {$ring_x + $origin_x}]] [internal [expr {$ring_top + $origin_y}]]
+sky130::nwell_draw
+box values [internal [expr {-$ring_x + $origin_x}]] [internal [expr {-29.0 + $origin_y}]] \
+           [internal [expr {$ring_x + $origin_x}]] [internal [expr {-22.0 + $origin_y}]]
 sky130::subconn_guard_draw
-
-# gates: latch pair crossed, resets on the inverse clock
-vertical metal1 -3.0 [expr {$nmos_y + 2.305}] $latch_inn_track 0.29
-via 1 -3.0 $latch_inn_track
-vertical metal1 3.0 [expr {$nmos_y + 2.305}] $latch_inp_track 0.29
-via 1 3.0 $latch_inp_track
-foreach x {-6.0 6.0 -9.0 9.0 -12.0 12.0} {
-    vertical metal1 $x [expr {$nmos_y + 0.555}] $clock_track 0.29
-    via 1 $x $clock_track
+foreach side {-1 1} {
+    ring_side [expr {$side * $ring_x}] [expr {$ring_bottom + 0.4}] [expr {$side * $ring_x}] [expr {$ring_top - 0.25}] 0.5
 }
-
-# drains: latch nodes
-foreach {sign track} [list -1 $latch_inp_track 1 $latch_inn_track] {
-    set drop [expr {$sign * 4.3}]
-    via 1 [expr {$sign * 3.22}] $nmos_y
-    column_via [expr {$sign * 6.22}] $nmos_y 0.5
-    horizontal metal2 $nmos_y [expr {$sign * 3.22}] [expr {$sign * 6.22}]
-    via 2 $drop $nmos_y
-    vertical metal3 $drop $nmos_y $track
-    via 2 $drop $track
+ring_side [expr {0.3 - $ring_x}] -29.0 [expr {$ring_x - 0.3}] -29.0 0.17
+rect metal1 [expr {-$ring_x - 0.25}] $bus_bottom [expr {$ring_x + 0.25}] $bus_top
+foreach x {-6.0 0 6.0} {
+    stack $x -28.45
 }
-
-# drains: tails up to their straps
-foreach {drain drop strap} {-12.22 -11.6 1.35 12.22 11.6 -1.35} {
-    column_via $drain $nmos_y 0.5
-    horizontal metal2 $nmos_y $drain $drop
-    via 2 $drop $nmos_y
-    vertical metal3 $drop $nmos_y $strap
-    via 2 $drop $strap
+foreach x {-6.0 6.0} {
+    vertical metal3 $x -28.0 [expr {1.0 - $core_y}]
 }
-
-# Drains: shared drains up to their straps and down to their integrating
-# capacitors, below the vss bus, where no m3 of the StrongARM runs. The
-# capacitors are smaller than the schematic's first 4.5 um squares by the
-# drains' wiring, about 19 fF, so that the drawn drains carry the same
-# total; their top edge stays where it was.
-set integrating_side 3.3
-set integrating_half [expr {$integrating_side / 2.0}]
-set integrating_y    [expr {-27.75 - $integrating_half}]
-foreach {drain drop strap} {-9.22 -8.9 -0.45 9.22 8.9 0.45} {
-    column_via $drain $nmos_y 0.5
-    horizontal metal2 $nmos_y $drain $drop
-    via 2 $drop $nmos_y
-    set reach [expr {$drop < 0 ? $strap : 4.3}]
-    vertical metal3 $drop -25.8 $reach
-    via 2 $drop $strap
-    place integrating_[expr {$drop < 0 ? "p" : "n"}] sky130_fd_pr__cap_mim_m3_1 $drop $integrating_y "" \
-        [list w $integrating_side l $integrating_side nx 1 ny 1]
-    rect metal4 [expr {$drop - 0.26}] -28.0 [expr {$drop + 0.26}] -25.6
-    via 3 $drop -25.8
-    vertical metal3 [expr {$drop + 1.2}] [expr {$integrating_y - $integrating_half - 0.35}] [expr {1.0 - $core_y}]
-    via 2 [expr {$drop + 1.2}] [expr {1.0 - $core_y}]
+via 2 0 [expr {1.0 - $core_y}]
+foreach x {-6.0 6.0} {
+    via 2 $x [expr {1.0 - $core_y}]
 }
 
 # ---------------------------------------------------------------------------
@@ -605,9 +801,13 @@ foreach {drain drop strap} {-9.22 -8.9 -0.45 9.22 8.9 0.45} {
 # joined by the gate line between them. Each output runs down its column
 # on m3, and each input arrives on its own m2 level.
 set pmos_y -4.0
+set nmos_y -17.5
+set logic_pitch 3.6
+proc logic_x {index} {
+    global logic_pitch
+    return [expr {25.2 + $index * $logic_pitch}]
+}
 set logic_columns {
-    reset_buffer  {1   0.42 latch_inp        reset_inverse}
-    set_buffer    {1   0.42 latch_inn        set_inverse}
     reset_driver  {1   0.42 reset_inverse    reset}
     set_driver    {1   0.42 set_inverse      set}
     set_nor_a     {2   0.42 set              bit_inverse}
@@ -638,22 +838,20 @@ foreach {name sizes} $logic_columns {
 }
 
 # PMOS sources up to the ring, except the upper device of each NOR stack
-foreach name {reset_buffer set_buffer reset_driver set_driver set_nor_a reset_nor_a
-              clock_three clock_two clock_one} {
+foreach name {reset_driver set_driver set_nor_a reset_nor_a clock_three clock_two clock_one} {
     set x [logic_x [lsearch [dict keys $logic_columns] $name]]
     set pmos_width [lindex [dict get $logic_width $name] 0]
     vertical metal1 [expr {$x - 0.22}] [expr {$pmos_y + $pmos_width / 2.0}] 10.5 0.23
 }
 
 # NOR stacks, lower PMOS drain to upper PMOS source
-foreach first {4 6} {
+foreach first {2 4} {
     rect metal1 [expr {[logic_x $first] + 0.105}] [expr {$pmos_y - 0.15}] \
                 [expr {[logic_x [expr {$first + 1}]] - 0.105}] [expr {$pmos_y + 0.15}]
 }
 
 # outputs: PMOS drain and NMOS drain to the column's m3
-foreach {column pmos_column nmos_columns} {0 0 {0} 1 1 {1} 2 2 {2} 3 3 {3} 5 5 {4 5} 7 7 {6 7}
-                                            8 8 {8} 9 9 {9} 10 10 {10}} {
+foreach {column pmos_column nmos_columns} {0 0 {0} 1 1 {1} 3 3 {2 3} 5 5 {4 5} 6 6 {6} 7 7 {7} 8 8 {8}} {
     set drop [expr {[logic_x $column] + 1.3}]
     set name [lindex [dict keys $logic_columns] $pmos_column]
     set pmos_width [lindex [dict get $logic_width $name] 0]
@@ -679,7 +877,7 @@ foreach {column pmos_column nmos_columns} {0 0 {0} 1 1 {1} 2 2 {2} 3 3 {3} 5 5 {
 }
 
 # inputs: from an output column's m3 to a gate line, each on its own level
-foreach {from to level} {0 2 -7.0 1 3 -7.6 2 6 -8.2 3 4 -8.8 5 7 -7.0 7 5 -7.6 10 9 -7.0 9 8 -7.6} {
+foreach {from to level} {0 4 -8.2 1 2 -8.8 3 5 -7.0 5 3 -7.6 8 7 -7.0 7 6 -7.6} {
     set drop [expr {[logic_x $from] + 1.3}]
     set gate [logic_x $to]
     via 2 $drop $level
@@ -687,54 +885,67 @@ foreach {from to level} {0 2 -7.0 1 3 -7.6 2 6 -8.2 3 4 -8.8 5 7 -7.0 7 5 -7.6 1
     via 1 $gate $level
 }
 
-# inverse clock onto the clock track, latch nodes onto the buffers
-via 2 [expr {[logic_x 8] + 1.3}] $clock_track
-via 1 [logic_x 0] $latch_inp_track
-via 1 [logic_x 1] $latch_inn_track
+# first inverters' outputs: reset_inverse under the StrongARM and up,
+# set_inverse straight across
+set reset_rise [expr {[logic_x 0] - 1.0}]
+via 2 [expr {-$inverter_x - 1.0}] -31.0
+horizontal metal2 -31.0 [expr {-$inverter_x - 1.0}] $reset_rise
+via 2 $reset_rise -31.0
+vertical metal3 $reset_rise -31.0 -7.0
+via 2 $reset_rise -7.0
+horizontal metal2 -7.0 $reset_rise [logic_x 0]
+via 1 [logic_x 0] -7.0
+horizontal metal2 -7.6 [expr {$inverter_x + 1.0}] [logic_x 1]
+via 1 [logic_x 1] -7.6
+
+# inverse clock down to the StrongARM's reset line
+set clock_output [expr {[logic_x 6] + 1.3}]
+vertical metal3 $clock_output $nmos_y $clock_line
+via 2 $clock_output $clock_line
+horizontal metal2 $clock_line [expr {-$inverter_x - 1.5}] $clock_output
 
 # clock input from the bottom edge
-set clock_x [expr {[logic_x 10] - 1.0}]
+set clock_x [expr {[logic_x 8] - 1.0}]
 vertical metal3 $clock_x [expr {0.21 - $core_y}] -8.2
 via 2 $clock_x -8.2
-horizontal metal2 -8.2 $clock_x [logic_x 10]
-via 1 [logic_x 10] -8.2
+horizontal metal2 -8.2 $clock_x [logic_x 8]
+via 1 [logic_x 8] -8.2
 
 # bit down to the bottom edge
-set bit_x [expr {[logic_x 7] + 1.3}]
+set bit_x [expr {[logic_x 5] + 1.3}]
 vertical metal3 $bit_x $nmos_y [expr {0.21 - $core_y}]
 
-# ties
-set logic_right [expr {[logic_x 10] + 3.0}]
-box values [internal [expr {15.2 + $origin_x}]] [internal [expr {-6.6 + $origin_y}]] \
+# The logic has a well and rings of its own.
+set logic_left  [expr {[logic_x 0] - 2.7}]
+set logic_right [expr {[logic_x 8] + 3.0}]
+box values [internal [expr {$logic_left + $origin_x}]] [internal [expr {-6.6 + $origin_y}]] \
            [internal [expr {$logic_right + $origin_x}]] [internal [expr {10.5 + $origin_y}]]
 sky130::nwell_draw
-rect nwell 14.5 -6.865 15.5 10.765
-box values [internal [expr {15.2 + $origin_x}]] [internal [expr {-21.0 + $origin_y}]] \
+box values [internal [expr {$logic_left + $origin_x}]] [internal [expr {-21.0 + $origin_y}]] \
            [internal [expr {$logic_right + $origin_x}]] [internal [expr {-14.3 + $origin_y}]]
 sky130::subconn_guard_draw
 
 # ---------------------------------------------------------------------------
 # Supplies
 # ---------------------------------------------------------------------------
-# ring tops under the vdd rail, ring bottoms on the vss bus
-foreach {left right} [list -14.3 14.3 15.5 [expr {$logic_right - 0.3}]] {
+# ring tops under the vdd rail, the logic's ring bottom on its vss bus
+foreach {left right} [list [expr {0.5 - $ring_x}] [expr {$ring_x - 0.5}] \
+                           [expr {$logic_left + 0.3}] [expr {$logic_right - 0.3}]] {
     box values [internal [expr {$left + $origin_x}]] [internal [expr {10.415 + $origin_y}]] \
                [internal [expr {$right + $origin_x}]] [internal [expr {10.585 + $origin_y}]]
     sky130::mcon_draw
-    rect metal1 $left 10.25 $right 10.75
+    rect metal1 [expr {$left - 0.75}] 10.25 [expr {$right + 0.75}] 10.75
     for {set x [expr {$left + 0.5}]} {$x < $right - 0.3} {set x [expr {$x + 1.0}]} {
         via 1 $x 10.5
     }
 }
-foreach {left right} [list -13.1 13.1 15.5 [expr {$logic_right - 0.3}]] {
-    box values [internal [expr {$left + $origin_x}]] [internal [expr {-21.085 + $origin_y}]] \
-               [internal [expr {$right + $origin_x}]] [internal [expr {-20.915 + $origin_y}]]
-    sky130::mcon_draw
-}
-rect metal1 -14.2 -21.2 $logic_right -19.9
+box values [internal [expr {$logic_left + 0.3 + $origin_x}]] [internal [expr {-21.085 + $origin_y}]] \
+           [internal [expr {$logic_right - 0.3 + $origin_x}]] [internal [expr {-20.915 + $origin_y}]]
+sky130::mcon_draw
+rect metal1 [expr {$logic_left - 0.2}] -21.2 $logic_right -19.9
 
-# vss bus down to the rail
-foreach x [list -13.9 14.9 30.0 46.0] {
+# logic's vss bus down to the rail
+foreach x {30.0 46.0} {
     stack $x -20.55
     vertical metal3 $x -20.1 [expr {1.0 - $core_y}]
     via 2 $x [expr {1.0 - $core_y}]
@@ -751,9 +962,9 @@ pin vss metal2 1.0 1.0 8
 
 # probed nets, labelled on their tracks
 foreach input {inp inn dp dn} {
-    pin tap_$input metal2 [expr {$core_x - 16.0}] [dict get $tap_track $input]
+    pin tap_$input metal2 [expr {$core_x - 16.0}] [dict get $tap_track $input] 0 0.19
 }
-pin clock_inverse metal2 [expr {$core_x + 16.0}] [expr {$core_y + $clock_track}]
+pin clock_inverse metal2 [expr {$core_x + 10.5}] [expr {$core_y + $clock_line}]
 
 # ---------------------------------------------------------------------------
 # Output
