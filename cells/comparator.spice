@@ -164,8 +164,7 @@ XMRTD  tail_dither      clock_inverse    vss          vss  sky130_fd_pr__nfet_01
 * Integrate the pair current on the shared drains before the latch
 * engages. The larger gain ahead of the latch divides its offset, which
 * would otherwise bow the threshold at the ends of the dither, where the
-* pairs' gain falls. The drawn drains add about 19 fF of wiring, so the
-* capacitors are 3.3 um squares and the drains keep near 43 fF in all.
+* pairs' gain falls. Drawn over the upper pair row, 3.3 um squares.
 XCDP   drain_inp        vss              sky130_fd_pr__cap_mim_m3_1  w=3.3   l=3.3
 XCDN   drain_inn        vss              sky130_fd_pr__cap_mim_m3_1  w=3.3   l=3.3
 * resets, small, 48 ns to act

@@ -395,10 +395,12 @@ at_origin $core_x $core_y
 set pmos_shift 0.18
 set nmos_shift 0.155
 
-# m3 columns either side: tail, inverse clock, upper-row drain, lower-row
-# drain; tap joins on the left
+# m3 columns either side: tail, upper-row drain, lower-row drain; tap
+# joins on the left. The inverse clock comes up outside the ring and in on
+# the centreline, clear of the latch nodes.
 set tail_drop      7.2
 set clock_drop     8.0
+set clock_outer    15.4
 set upper_drop     8.8
 set lower_drop     9.6
 set shield_x      -10.4
@@ -492,12 +494,14 @@ via 2 $tail_drop -0.3
 
 # tail gates joined on the centreline and out to the clock columns
 foreach side {-1 1} {
-    set x    [expr {$side * $tail_half_x}]
-    set drop [expr {$side * $clock_drop}]
+    set x     [expr {$side * $tail_half_x}]
+    set drop  [expr {$side * $clock_drop}]
+    set outer [expr {$side * $clock_outer}]
     vertical metal1 $x -0.28 0.28 0.29
     horizontal metal1 0 $x $drop 0.29
-    vertical metal1 $drop 0 -0.45 0.29
-    stack $drop 0
+    via 1 $drop 0
+    horizontal metal2 0 $drop $outer
+    via 2 $outer 0
 }
 
 # Tail sources and dummies: the upper ones up to the ring, the lower ones
@@ -530,33 +534,38 @@ foreach {sign side net drop} [list 1 -1 inp $upper_drop 1 1 inn $upper_drop \
 # Each tap has one track above the rows and one below, joined on the left,
 # and each pair of taps lies between vss shields. The order within a pair
 # turns over below the rows, so that each tap has one near track and one
-# far one. An m3 shield stands between the joins and the drains' columns.
+# far one. m3 shields stand either side of the joins, against the
+# drains' columns and the inverse clock.
 set lower_tracks {shield -5.7 inn -6.3 inp -6.9 shield -7.5 dn -8.1 dp -8.7 shield -9.3}
 set gates_upper  {1 inp 2 dp 3 dn 4 inn}
 set gates_lower  {1 inn 2 dn 3 dp 4 inp}
 set track_left   [expr {[dict get $stripe third_inp] - $core_x}]
-set shield_left  [expr {[lindex $join_x end] - 0.2}]
+set outer_shield [expr {[lindex $join_x end] - 0.8}]
+set shield_left  [expr {$outer_shield - 0.2}]
+set track_right  [expr {-$shield_x + 0.4}]
 foreach {net y} $upper_tracks {
     if {$net eq "shield"} {
-        horizontal metal2 $y $track_left 4.3
+        horizontal metal2 $y $track_left $track_right
     } else {
-        horizontal metal2 $y [expr {[dict get $stripe third_$net] - $core_x}] 4.3
+        horizontal metal2 $y [expr {[dict get $stripe third_$net] - $core_x}] $track_right
     }
 }
 foreach {net y} $lower_tracks {
     if {$net eq "shield"} {
-        horizontal metal2 $y $shield_left 4.3
+        horizontal metal2 $y $shield_left $track_right
     } else {
         set join [dict get $join_x $net]
         set upper [dict get $tap_track $net]
         set upper [expr {$upper - $core_y}]
-        horizontal metal2 $y $join 4.3
+        horizontal metal2 $y $join $track_right
         vertical metal3 $join $upper $y
         via 2 $join $upper
         via 2 $join $y
     }
 }
-vertical metal3 $shield_x 9.3 -9.3
+foreach x [list $shield_x [expr {-$shield_x}] $outer_shield] {
+    vertical metal3 $x 9.3 -9.3
+}
 foreach {gates sign tracks} [list $gates_upper 1 $upper_tracks $gates_lower -1 $lower_tracks] {
     foreach {finger net} $gates {
         set x [pair_finger $finger]
@@ -570,7 +579,7 @@ foreach {gates sign tracks} [list $gates_upper 1 $upper_tracks $gates_lower -1 $
 vertical metal3 0 9.3 [expr {1.0 - $core_y}]
 foreach {net y} $upper_tracks {
     if {$net eq "shield"} {
-        foreach x [list 0 $shield_x] {
+        foreach x [list 0 $shield_x [expr {-$shield_x}] $outer_shield] {
             via 2 $x $y
             via 2 $x -$y
         }
@@ -598,13 +607,13 @@ foreach {side name drop} [list -1 p $upper_drop 1 n $upper_drop] {
 set plate_half [expr {$integrating_side / 2.0 + 0.2}]
 rect metal3 -0.5 [expr {$row_y - $plate_half}] 0.5 [expr {$row_y + $plate_half}]
 
-# Drains' columns down to the latch row, all to the lower drain strap
-# so that both drains carry the same length
+# Drains' columns down to the latch row, all past both latch straps so
+# that each drain crosses each latch node alike
 foreach {side drop net} [list -1 $upper_drop drain_inp 1 $upper_drop drain_inn \
                               -1 $lower_drop drain_inn 1 $lower_drop drain_inp] {
     set x [expr {$side * $drop}]
     set top [expr {$drop == $upper_drop ? $landing_y : -$row_y}]
-    vertical metal3 $x $top [dict get $latch_straps drain_inn]
+    vertical metal3 $x $top [expr {[dict get $latch_straps latch_inn] - 0.6}]
     via 2 $x [dict get $latch_straps $net]
 }
 
@@ -702,8 +711,7 @@ foreach {side name net} {-1 reset latch_inp 1 set latch_inn} {
     }
 }
 vertical metal3 [expr {-$inverter_x - 1.0}] $inverter_y -31.0
-vertical metal3 [expr {$inverter_x + 1.0}] $nmos_row_y -7.6
-via 2 [expr {$inverter_x + 1.0}] -7.6
+vertical metal3 [expr {$inverter_x + 1.0}] $inverter_y -31.6
 
 # ---------------------------------------------------------------------------
 # Latch NMOS and resets
@@ -742,11 +750,15 @@ foreach {side level} {-1 -23.3 1 -22.7} {
     via 2 [expr {-$side * 1.6}] $level
 }
 
+# vss shield between the crossed gates and the inverse clock
+horizontal metal2 -24.05 -1.9 1.9
+via 2 0 -24.05
+
 # drain and tail resets up their m3 columns
 foreach side {-1 1} {
     set drain [expr {$side * 3.88}]
     column_rise $drain $nmos_row_y 0.5
-    vertical metal3 $drain [expr {$nmos_row_y + 0.6}] [dict get $latch_straps drain_inp]
+    vertical metal3 $drain [expr {$nmos_row_y + 0.6}] [expr {[dict get $latch_straps latch_inp] + 0.6}]
     via 2 $drain [dict get $latch_straps [expr {$side < 0 ? "drain_inp" : "drain_inn"}]]
     set tail [expr {$side * $tail_drop}]
     column_rise $tail $nmos_row_y 0.5
@@ -763,8 +775,8 @@ foreach {name offset width} [lrange $nmos_devices 3 end] {
     }
 }
 foreach side {-1 1} {
-    vertical metal3 [expr {$side * $clock_drop}] 0.45 $clock_line
-    via 2 [expr {$side * $clock_drop}] $clock_line
+    vertical metal3 [expr {$side * $clock_outer}] 0 $clock_line
+    via 2 [expr {$side * $clock_outer}] $clock_line
 }
 
 # ---------------------------------------------------------------------------
@@ -885,24 +897,25 @@ foreach {from to level} {0 4 -8.2 1 2 -8.8 3 5 -7.0 5 3 -7.6 8 7 -7.0 7 6 -7.6} 
     via 1 $gate $level
 }
 
-# first inverters' outputs: reset_inverse under the StrongARM and up,
-# set_inverse straight across
-set reset_rise [expr {[logic_x 0] - 1.0}]
-via 2 [expr {-$inverter_x - 1.0}] -31.0
-horizontal metal2 -31.0 [expr {-$inverter_x - 1.0}] $reset_rise
-via 2 $reset_rise -31.0
-vertical metal3 $reset_rise -31.0 -7.0
-via 2 $reset_rise -7.0
-horizontal metal2 -7.0 $reset_rise [logic_x 0]
-via 1 [logic_x 0] -7.0
-horizontal metal2 -7.6 [expr {$inverter_x + 1.0}] [logic_x 1]
-via 1 [logic_x 1] -7.6
+# First inverters' outputs under the StrongARM and up to their gates,
+# both the same way so that neither passes the drains' columns
+foreach {side column level low} {-1 0 -7.0 -31.0 1 1 -7.6 -31.6} {
+    set drop [expr {$side * ($inverter_x + 1.0)}]
+    set rise [expr {[logic_x $column] - 1.0}]
+    via 2 $drop $low
+    horizontal metal2 $low $drop $rise
+    via 2 $rise $low
+    vertical metal3 $rise $low $level
+    via 2 $rise $level
+    horizontal metal2 $level $rise [logic_x $column]
+    via 1 [logic_x $column] $level
+}
 
 # inverse clock down to the StrongARM's reset line
 set clock_output [expr {[logic_x 6] + 1.3}]
 vertical metal3 $clock_output $nmos_y $clock_line
 via 2 $clock_output $clock_line
-horizontal metal2 $clock_line [expr {-$inverter_x - 1.5}] $clock_output
+horizontal metal2 $clock_line -$clock_outer $clock_output
 
 # clock input from the bottom edge
 set clock_x [expr {[logic_x 8] - 1.0}]
