@@ -129,6 +129,12 @@ XMPE3  tail_if          vdd              vdd          vdd  sky130_fd_pr__pfet_01
 + ad=0       as=1.16    pd=0      ps=8.58
 XMPE4  tail_if          vdd              vdd          vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1
 + ad=0       as=1.16    pd=0      ps=8.58
+* pair rows' centre dummies, off, between the dither pair's sources,
+* which they split so that each tail has four source columns
+XMPM1  tail_dither      vdd              tail_dither  vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1
++ ad=0       as=0       pd=0      ps=0
+XMPM2  tail_dither      vdd              tail_dither  vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1
++ ad=0       as=0       pd=0      ps=0
 * Make the cross-coupled PMOS low-Vt, since the drains must charge to
 * their threshold before the latch acts: at 0.15 um regular Vt the drawn
 * latch decided at 1 mV in 5.8 ns at ss_cold. Keep the wide integrating

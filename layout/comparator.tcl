@@ -421,10 +421,10 @@ set bus_top       -28.4
 set bus_bottom    -29.45
 
 proc pair_column {index} {
-    return [expr {($index - 3) * 1.29}]
+    return [expr {($index - 3.5) * 1.29}]
 }
 proc pair_finger {index} {
-    return [expr {($index - 2.5) * 1.29}]
+    return [expr {($index - 3) * 1.29}]
 }
 proc latch_column {index} {
     return [expr {($index - 6.5) * 0.64}]
@@ -456,12 +456,16 @@ proc ring_side {x1 y1 x2 y2 width} {
 # ---------------------------------------------------------------------------
 # Input pairs and tails
 # ---------------------------------------------------------------------------
-# Two rows of six 4 um fingers, A C D B over B D C A for the IF pair (A, B)
-# and the dither pair (C, D), with a dummy at each end whose gate and
-# outer column are at vdd. Gates leave outwards, so the tail columns run
-# through the gap between the rows to both tail straps on the centreline.
-place pair_upper sky130_fd_pr__pfet_01v8 0 [expr {$row_y + $pmos_shift}] "" {w 4 l 1 nf 6 guard 0 botc 0}
-place pair_lower sky130_fd_pr__pfet_01v8 0 [expr {-$row_y - $pmos_shift}] "" {w 4 l 1 nf 6 guard 0 topc 0}
+# Two rows of seven 4 um fingers, A C D B over B D C A for the IF pair
+# (A, B) and the dither pair (C, D), with a dummy at each end and one at
+# the centre, all gates at vdd. The centre dummy splits the dither pair's
+# shared source, so that each tail has four source columns: with two, the
+# lighter tail_dither gave the two pairs 2.3% of gain difference at
+# ss_cold and bowed the threshold. Gates leave outwards, so the tail
+# columns run through the gap between the rows to both tail straps on the
+# centreline.
+place pair_upper sky130_fd_pr__pfet_01v8 0 [expr {$row_y + $pmos_shift}] "" {w 4 l 1 nf 7 guard 0 botc 0}
+place pair_lower sky130_fd_pr__pfet_01v8 0 [expr {-$row_y - $pmos_shift}] "" {w 4 l 1 nf 7 guard 0 topc 0}
 
 # Each tail is two 4 um halves, one at each end of the rows, with their
 # gates facing the centreline.
@@ -474,12 +478,12 @@ foreach {side name} {-1 left 1 right} {
 }
 
 # tail columns through the gap, onto their straps
-foreach index {1 3 5} {
+foreach index {1 3 4 6} {
     vertical metal1 [pair_column $index] -0.9 0.9 0.23
 }
 horizontal metal2 0.3  -$tail_drop [expr {$tail_half_x - 0.22}]
 horizontal metal2 -0.3 [expr {0.22 - $tail_half_x}] $tail_drop
-foreach {index y} {1 0.3 5 0.3 3 -0.3} {
+foreach {index y} {1 0.3 6 0.3 3 -0.3 4 -0.3} {
     via 1 [pair_column $index] $y
 }
 foreach side {-1 1} {
@@ -511,7 +515,7 @@ foreach side {-1 1} {
     vertical metal1 $source 1.0 $ring_top 0.23
     vertical metal1 $source -1.0 -11.1 0.23
     foreach sign {1 -1} {
-        set column [pair_column [expr {3 + 3 * $side}]]
+        set column [pair_column [expr {3.5 + 3.5 * $side}]]
         set pad    [expr {$sign * ($row_y + 2.32)}]
         rect metal1 [expr {$column + $side * 0.115}] [expr {$pad - $sign * 0.6}] \
                     [expr {$column - $side * 0.37}] [expr {$pad + $sign * 0.115}]
@@ -524,9 +528,13 @@ foreach {sign side net drop} [list 1 -1 inp $upper_drop 1 1 inn $upper_drop \
                                    -1 -1 inn $lower_drop -1 1 inp $lower_drop] {
     set y [expr {$sign * $row_y}]
     horizontal metal2 $y [expr {$side * 0.3}] [expr {$side * $drop}]
-    via 1 [pair_column [expr {3 + $side}]] $y
+    via 1 [pair_column [expr {3.5 + 1.5 * $side}]] $y
     via 2 [expr {$side * $drop}] $y
 }
+
+# centre dummies' gates up to the ring and down to the latch's vdd line
+vertical metal1 0 [expr {$row_y + 2.32}] $ring_top 0.29
+vertical metal1 0 [expr {-$row_y - 2.32}] -11.1 0.29
 
 # ---------------------------------------------------------------------------
 # Tap tracks
@@ -537,8 +545,8 @@ foreach {sign side net drop} [list 1 -1 inp $upper_drop 1 1 inn $upper_drop \
 # far one. m3 shields stand either side of the joins, against the
 # drains' columns and the inverse clock.
 set lower_tracks {shield -5.7 inn -6.3 inp -6.9 shield -7.5 dn -8.1 dp -8.7 shield -9.3}
-set gates_upper  {1 inp 2 dp 3 dn 4 inn}
-set gates_lower  {1 inn 2 dn 3 dp 4 inp}
+set gates_upper  {1 inp 2 dp 4 dn 5 inn}
+set gates_lower  {1 inn 2 dn 4 dp 5 inp}
 set track_left   [expr {[dict get $stripe third_inp] - $core_x}]
 set outer_shield [expr {[lindex $join_x end] - 0.8}]
 set shield_left  [expr {$outer_shield - 0.2}]
