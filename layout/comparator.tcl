@@ -460,7 +460,7 @@ proc ring_side {x1 y1 x2 y2 width} {
 # (A, B) and the dither pair (C, D), with a dummy at each end and one at
 # the centre, all gates at vdd. The centre dummy splits the dither pair's
 # shared source, so that each tail has four source columns: with two, the
-# lighter tail_dither gave the two pairs 2.3% of gain difference at
+# lighter tail_dither gave the two pairs 2.7% of gain difference at
 # ss_cold and bowed the threshold. Gates leave outwards, so the tail
 # columns run through the gap between the rows to both tail straps on the
 # centreline.
