@@ -254,6 +254,50 @@ the corner named.
    tap_inp) and tail_if to tap_inn (0.73 fF against 0.58 fF to tap_inp).
    Not repaired yet; the offset is within the headroom row's budget.
 
+4.17 Decision time against the latch threshold
+   The drains must charge to about the latch PMOS threshold before the
+   latch acts, which was 3.24 ns of the schematic's 3.99 ns at ss_cold
+   and 5.9 ns on the drawing. The latch PMOS are now low-Vt devices of
+   32 um by 0.35 um, the kit's shortest, which took the schematic to
+   2.90 ns. Integrating capacitors of 4.0 um and 4.5 um squares gave
+   3.13 ns and 3.31 ns without improving the INL of the worst mismatch
+   sample, so the 3.3 um squares stay (note 4.9).
+
+4.18 Wiring offset of the redrawn comparator
+   The comparator is drawn to a mirrored floorplan: pairs in two rows,
+   A C D B over B D C A with end dummies, tails at both row ends with
+   their straps on the centreline, tap tracks in pairs between vss
+   shields, the latch PMOS as one interdigitated row with dummies, the
+   latch NMOS under them, the first inverters beside the latch nodes and
+   the logic in a well of its own. Scratch runs of the cut comparator
+   without mismatch followed the offset as the wiring was balanced. Equal
+   distances of both taps' tracks from the rows gave +13.4 mV at
+   ss_cold, because tap_inp was the nearer net everywhere. Turning the
+   lower tracks over and ordering the latch straps symmetrically gave
+   +23.4 mV at tt and +12.0 mV at ss_cold. Extending the tap tracks past
+   the drain columns left +13.0 mV at tt, where the inverse clock reached
+   latch_inn through 0.549 fF against 0.442 fF to latch_inp (worth 8 mV).
+   With the inverse clock brought in along the centreline, its column ran
+   beside the tap_dn join and gave -17.7 mV at tt through 0.96 fF. A vss
+   shield between the joins and the clock column leaves about 2 mV.
+
+4.19 Unequal tails of the two pairs
+   In the A C D B rows the IF tail had four source columns and the dither
+   tail two, and the IF tail carried 3.1 fF more wiring, so the two pairs'
+   gains differed by 2.7% and the threshold bowed at the ends of the
+   dither. Two of five mismatch samples at ss_cold read 0.262 and
+   0.276 LSB. A centre dummy with its gate at vdd now splits the dither
+   pair's shared source column, so each tail has four, and the worst
+   sample reads 0.179 LSB.
+
+4.20 What the redrawn comparator leaves open
+   The latch NMOS pair is mirrored but neither interdigitated nor given
+   dummies. The first inverters sit inside the StrongARM's ring beside the
+   latch nodes, while the drivers, the NOR latch and the clock buffer have
+   a well and rings of their own. In the networks' metal 3 risers tap_dp
+   couples to tap_inn through 2.8 fF against 0.9 fF from tap_dn to
+   tap_inp, which moves no offset but is worth evening out.
+
 5 TIA repairs
 =============
 
