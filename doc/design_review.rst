@@ -451,8 +451,9 @@ that covers it.
        PMOS two cells 18 um apart, no guard ring, and the wiring alone gave
        +26.2 mV of systematic offset at ss_cold.
      - high
-     - The comparator is redrawn to the floorplan of the architecture's
-       section 12.
+     - The comparator is redrawn to a mirrored floorplan with end and
+       centre dummies, tail straps on the centreline, shielded tap tracks
+       and an interdigitated latch PMOS row (design notes 4.18 to 4.20).
      - comparator_systematic_offset on the extraction without mismatch at
        every corner, and LVS of the core.
    * - 29
@@ -480,7 +481,8 @@ that covers it.
        charging to the latch PMOS threshold, and the drawn latch wiring
        adds about 0.9 ns.
      - high
-     - The redrawn floorplan shortens the latch-node and drain wiring.
+     - The redrawn floorplan shortens the latch-node and drain wiring, and
+       the latch PMOS are low-Vt devices (design note 4.17).
      - comparator_speed on the extraction, held by
        comparator_decision_time.
 
@@ -536,8 +538,9 @@ long record, which are not built yet, so they stand as pending items.
      - Shorter latch tracks and resized capacitors leave about 5.3 ns at
        ss_cold, and smaller integrating capacitors undo the INL repair.
      - high
-     - Lower drain capacitance or latch devices of lower threshold, with
-       comparator_dynamic_inl rerun after any capacitor change.
+     - Latch PMOS of low threshold; the integrating capacitors stay, since
+       larger ones slowed the decision without improving the worst
+       sample's INL.
      - comparator_speed and comparator_threshold on the extraction.
    * - 37
      - At -20 dBm per tone the built mixer's IM3 is near -60 to -64 dBc,
