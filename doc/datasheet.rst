@@ -300,9 +300,11 @@ section 4.
        twotone benches
    * - tia
      - Rin 100 ohm, Rf 1.2 kohm, Cf 8 pF, pfet_01v8_lvt pair of 3000 um by
-       1 um per side in 32 fingers, NMOS second stage with 27-unit PMOS
-       sources, Miller 1.97 pF with 990 ohm, CMFB to vdd/3, bias from an
-       NMOS gate-source voltage across 22.5 kohm, start-up pull-down
+       1 um per side in 32 fingers, NMOS second stage of 90 um with
+       54-unit PMOS sources (1.3 mA per side), Miller 1.97 pF with 495 ohm,
+       CMFB to vdd/3, bias from an NMOS gate-source voltage across
+       22.5 kohm, start-up pull-down, virtual-ground nets on 20 um metal 5
+       spines
      - 5.11 mW, phase margins 70.6 deg and 76.5 deg on the
        extraction, IF bandwidth 16.0 MHz
    * - dither_dac
@@ -313,7 +315,9 @@ section 4.
    * - comparator
      - three-section 4:1 input networks of 48 kohm and 16.2 kohm, equal on
        all four inputs, plain pfet_01v8 pairs of 8 um by 1 um with a tail
-       each, 24 fF integrating capacitors on the shared drains, NOR latch
+       each, drawn as two mirrored rows with dummies, 24 fF integrating
+       capacitors on the shared drains, low-Vt latch PMOS of 32 um by
+       0.35 um, NOR latch
      - decision 1.63 ns at 1 mV on the schematic, network draw about
        9 uA per side
 
