@@ -40,18 +40,13 @@ set values [bench::printed_values comparator_speed.log]
 # pass on a stale value.
 puts "cut_devices = [dict get $cut devices]"
 puts "cut_grounded_capacitors = [dict get $cut grounded]"
-set status 0
-foreach {name form} {
+set missing [bench::report_values $values {
     threshold_mv   %.3f
     decide_ns      %.3f
     errors         %.0f
     power_uw       %.2f
-} {
-    if {[dict exists $values $name]} {
-        puts [format "$name = $form" [dict get $values $name]]
-    } else {
-        puts stderr "comparator_speed: ngspice printed no $name"
-        set status 1
-    }
+}]
+if {[llength $missing]} {
+    puts stderr "comparator_speed: ngspice printed no [join $missing {, }]"
+    exit 1
 }
-exit $status

@@ -48,8 +48,7 @@ set values [dict merge [bench::printed_values common_mode.log] \
 # pass on a stale value.
 puts "cut_devices = [dict get $cut devices]"
 puts "cut_grounded_capacitors = [dict get $cut grounded]"
-set status 0
-foreach {name form} {
+set missing [bench::report_values $values {
     tia_cm_v              %.5f
     dac_cm_v              %.5f
     cm_difference_mv      %.3f
@@ -58,12 +57,8 @@ foreach {name form} {
     cm_shift_inl_lsb      %.4f
     offset_mv             %.3f
     offset_magnitude_mv   %.3f
-} {
-    if {[dict exists $values $name]} {
-        puts [format "$name = $form" [dict get $values $name]]
-    } else {
-        puts stderr "comparator_threshold: ngspice printed no $name"
-        set status 1
-    }
+}]
+if {[llength $missing]} {
+    puts stderr "comparator_threshold: ngspice printed no [join $missing {, }]"
+    exit 1
 }
-exit $status

@@ -155,6 +155,20 @@ proc bench::printed_values {path} {
     return $values
 }
 
+# Prints each named figure of a dict in its format and returns the names
+# that the dict lacks, so that a row cannot pass on a stale value
+proc bench::report_values {values forms} {
+    set missing {}
+    foreach {name form} $forms {
+        if {[dict exists $values $name]} {
+            puts [format "$name = $form" [dict get $values $name]]
+        } else {
+            lappend missing $name
+        }
+    }
+    return $missing
+}
+
 # Mean of a list
 proc bench::mean {values} {
     set total 0.0

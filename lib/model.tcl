@@ -21,6 +21,7 @@ namespace eval model {
     # Model sources
     # -----------------------------------------------------------------------
     variable sources {
+        model/channel_arguments.sv
         model/channel_port.sv
         model/channel_conversion.sv
         model/channel_third_order.sv

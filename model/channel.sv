@@ -2,7 +2,9 @@
 // channel.sv    real-number channel model around the self-test controller
 // ---------------------------------------------------------------------------
 
-module channel #(
+module channel
+    import channel_arguments::*;
+#(
     parameter int RECORD_LENGTH = 34_000_000
 ) (
     input  logic       clk,
@@ -25,15 +27,6 @@ module channel #(
     real             noise_lsb;
     real             tia_offset_volts;
     real             noise_volts_estimate;
-
-    function automatic real real_argument(input string name, input real default_value, input logic required);
-        real value;
-        if ($value$plusargs({name, "=%f"}, value))
-            return value;
-        if (required)
-            $fatal(1, "model: +%s=VALUE is missing", name);
-        return default_value;
-    endfunction
 
     initial begin
         clock_hz             = real_argument("clock_hz",   17.0e6 * (1.0 - 1.0e-6), 1'b0);

@@ -2,7 +2,9 @@
 // channel_front.sv    port, conversion, third order and IF shaping
 // ---------------------------------------------------------------------------
 
-module channel_front (
+module channel_front
+    import channel_arguments::*;
+(
     output real frequency_hz    [4],
     output real amplitude_volts [4],
     output real phase_rad       [4]
@@ -31,15 +33,6 @@ module channel_front (
     real tia_ohm;
     real tia_pole_hz;
     real network_pole_hz;
-
-    function automatic real real_argument(input string name, input real default_value, input logic required);
-        real value;
-        if ($value$plusargs({name, "=%f"}, value))
-            return value;
-        if (required)
-            $fatal(1, "model: +%s=VALUE is missing", name);
-        return default_value;
-    endfunction
 
     // Tone phases are a seeded draw, so that several phase sets can be run.
     function automatic real seeded_phase(input longint unsigned seed_value, input int draw);
