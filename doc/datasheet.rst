@@ -425,10 +425,15 @@ staircase term, so each is bounded by the budget rather than compared.
 7 Crossings
 ===========
 
-``make crossings`` ran each block's shortest bench once at the crossings
-below, on the extracted core, from commit b6a94a3. The run took
-2 min 39 s on 8 cores. Every block works at every crossing, and every
-block row is met but lo_skew, which is open at the signed-off corners too.
+``make crossings`` ran each block's shortest bench, the two-tone run and
+the dither headroom once at the crossings below, on the extracted core,
+from commit 6ec9eec (the commits after it change documents, the benches'
+figure report and the model's plusarg reader only). The run took
+22 min 53 s on 8 cores with nothing else running, 1368 s of it in
+signoff's specification checks. The LO buffer
+and the DAC are schematic, which is why signoff prints "on the schematic"
+for the rows that hold them. The headroom margin there comes from the
+same block runs as model_im3's, without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -475,76 +480,136 @@ listed below.
      - Where
      - Limit
      - Unit
+     - Status
+   * - conversion_gain
+     - 20.168
+     - ff_cold
+     - at least 14, at most 20
+     - dB
+     - missed
+   * - iip3
+     - 10.217
+     - ss_cold_rc_low
+     - at least 2
+     - dBm
+     - met
+   * - sampler_iip3_loss
+     - 0.194
+     - ss_hot
+     - at most 0.5
+     - dB
+     - met
+   * - function_corners
+     - 0
+     - tt
+     - at most 0
+     - 
+     - met
+   * - selftest_iip3
+     - -1.595
+     - ff_hot_rc_high
+     - at least -1, at most 1
+     - dB
+     - missed
+   * - dither_headroom
+     - 227.02
+     - ff_hot_rc_high
+     - at least 0
+     - mV
+     - met
    * - tia_pm_differential
-     - 60.64
+     - 73.747
      - ss_cold_rc_low
      - at least 55
      - deg
+     - met
    * - tia_pm_common_mode
-     - 62.432
+     - 56.907
      - ss_cold_rc_low
      - at least 50
      - deg
+     - met
    * - tia_startup
-     - 2.1791
-     - ss_hot
+     - 2.753
+     - ff_hot_rc_high
      - at most 5
      - us
+     - met
    * - tia_startup_slow_ramp
      - 0
      - tt
      - at most 5
      - us
+     - met
    * - tia_latch_recovery
-     - 2.248
-     - ff_hot_rc_high
+     - 2.5434
+     - ss_cold_rc_low
      - at most 5
      - us
+     - met
    * - dither_full_scale
      - 0.94398
      - ss_cold_rc_low
      - at least 0.9
      - V
+     - met
    * - dither_major_carry_dnl
      - -0.03914
      - ss_cold_rc_low
      - at least -0.1, at most 0.1
      - LSB
+     - met
    * - dither_settling
      - 41.511
      - ff_hot_rc_high
      - at most 45
      - ns
+     - met
    * - comparator_decision_time
-     - 3.8373
+     - 4.465
      - ss_cold_rc_low
      - at most 5
      - ns
+     - met
    * - comparator_wrong_decisions
      - 0
      - tt
      - at most 0
-     - -
+     - 
+     - met
    * - lo_skew
-     - 10.52
+     - 10.45
      - ss_cold_rc_low
      - at most 10
      - ps
+     - missed
    * - lo_duty
-     - 48.936
+     - 48.939
      - ss_hot
      - at least 48, at most 52
      - %
+     - met
    * - lo_rise
-     - 53
+     - 53.13
      - ss_hot
      - at most 120
      - ps
+     - met
    * - lo_fall
-     - 42.69
+     - 42.79
      - ss_hot
      - at most 120
      - ps
+     - met
+
+Three rows miss at a crossing. The conversion gain reads 20.17 dB at
+ff_cold, 0.17 dB over its range, where the fast process, the high supply
+and the low resistors meet. selftest_iip3 reads -1.60 dB at
+ff_hot_rc_high and -1.38 dB at ff_hot_low_supply, so the IM3 products
+grow faster than 3:1 between -25 and -20 dBm where the fast process meets
+the low supply. lo_skew reads 10.45 ps at ss_cold_rc_low, for the reason
+it is open at ss_cold. The three stand in ``signoff/pending`` with these
+figures and are not mended yet.
 
 8 Channel model
 ===============
