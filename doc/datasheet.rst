@@ -111,8 +111,13 @@ from a 50 ohm differential source through 1 nF DC blocks, with the LO at
 434.0 MHz and the sample clock at 17 MHz, both from 50 ohm with 100 ps
 edges. Gain and IIP3 come from a coherent DFT over 2 us after 1 us of
 settling. The netlist column says whether the core was extracted; the LO
-buffer and the DAC are schematic throughout, and the sampler's IIP3 loss
-compares two circuits built from the block schematics.
+buffer and the DAC are schematic throughout. The sampler's IIP3 loss
+compares the clocked circuit with the same LO buffer and extracted core
+with the comparator's devices taken out. The whole-circuit benches
+simulate the extraction with each device's parallel fingers written as
+one device (design note 9.3). The clocked two-tone figures carry about
+0.2 dB of numerical error in IIP3 at the simulator's default tolerance
+(design note 9.2).
 
 .. list-table::
    :header-rows: 1

@@ -45,6 +45,18 @@ proc bench::check_log {name status} {
     }
 }
 
+# A run whose DC solution failed: ngspice then takes a transient's end
+# state as the operating point, which can hold the TIA or a latch in a
+# wrong state, so an AC figure or a level read from it cannot be trusted
+proc bench::check_operating_point {name} {
+    set handle [open $name.log r]
+    set log [read $handle]
+    close $handle
+    if {[string first "Transient op started" $log] >= 0} {
+        error "the operating point of $name did not converge; see [file join [pwd] $name.log]"
+    }
+}
+
 # Deck and simulator settings in the working folder, then one batch run;
 # returns the wall time in seconds
 proc bench::run_ngspice {name deck} {

@@ -228,6 +228,10 @@ RLINKN  dac_n     dn        1m
 XCOMPARATOR ifp ifn dp dn clk bit vdd 0                                comparator_cut
 XDAC        d7 d6 d5 d4 d3 d2 d1 d0 dac_p dac_n vdd 0                  dither_dac
 XREST       rfp rfn lop lon dp dn clk ifp ifn bit vdd 0                core_rest
+* the TIA's signal nodes start at their common mode, as in the model's
+* shaping deck, since the DC solution otherwise fails at ss_cold
+.nodeset v(ifp)={vdd/3} v(ifn)={vdd/3} v(xrest.bbp)={vdd/3} v(xrest.bbn)={vdd/3}
++ v(xrest.xtia_sum_p)={vdd/3} v(xrest.xtia_sum_n)={vdd/3}
 
 .control
 set num_threads=1
@@ -254,6 +258,7 @@ echo "cm_difference_mv = $&cm_difference_mv"
 # output common mode less the DAC's open-circuit one, in volts
 proc comparator::common_mode_difference {header netlist cut rest} {
     bench::run_ngspice common_mode [comparator::common_mode_deck $header $netlist $cut $rest]
+    bench::check_operating_point common_mode
     set values [bench::printed_values common_mode.log]
     if {![dict exists $values cm_difference_mv]} {
         error "no common-mode difference in [file join [pwd] common_mode.log]"

@@ -200,6 +200,12 @@ RDN     dither    dn        3k
 IBBP    0         tia_p     dc 0 ac 0.5
 IBBN    tia_n     0         dc 0 ac 0.5
 XCORE   rfp rfn lop lon dp dn clk ifp ifn bit vdd 0 tia_p tia_n tap_p tap_n core_probed
+* With no DC current through Rin or Rf every signal node of the TIA sits at
+* its output common mode, vdd/3. Start the DC solution there, since at
+* ss_cold with mismatch it otherwise fails and falls back to a transient
+* that can leave the TIA in a wrong state.
+.nodeset v(ifp)=$third v(ifn)=$third v(tia_p)=$third v(tia_n)=$third
++ v(xcore.bbp)=$third v(xcore.bbn)=$third v(xcore.xtia_sum_p)=$third v(xcore.xtia_sum_n)=$third
 
 .control
 set num_threads=1
@@ -384,6 +390,7 @@ proc model::conversion_figures {table} {
 proc model::shaping_figures {log} {
     variable low_hz
     variable shaping_hz
+    bench::check_operating_point [file rootname $log]
     set values [bench::printed_values $log]
     foreach index {0 1} {
         foreach name {tia network} {
