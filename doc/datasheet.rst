@@ -105,7 +105,7 @@ crossings of these ranges, which are run outside CI.
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of ``.ci/run`` on commit 66e67da.
+The figures below come from the CI run of ``.ci/run`` on commit @COMMIT@.
 The two tones are at 436.0 MHz and 436.5 MHz, -25 dBm each unless stated,
 from a 50 ohm differential source through 1 nF DC blocks, with the LO at
 434.0 MHz and the sample clock at 17 MHz, both from 50 ohm with 100 ps
@@ -265,9 +265,10 @@ one device (design note 9.3). The clocked two-tone figures carry about
 
 The model rows come from the model_gain and model_im3 benches, which make
 their own block runs at each corner and, for model_im3, in each of five
-mismatch samples. model_gain compares the model's gain from its block
-figures with a single-tone run of the whole transistor chain, clocked
-through the controller, over 0.5 us after 0.3 us of settling. model_im3
+mismatch samples. model_gain builds the model's analog front from its
+block figures and compares its IF tone over the source EMF with that of a
+single-tone run of the whole transistor chain, clocked through the
+controller, over 0.5 us after 0.15 us of settling. model_im3
 runs the full record at -20 dBm per tone with the mixer set to +2 dBm
 IIP3, the clock 2.7 ppm below 17 MHz and the RF tones 1.37 kHz above and
 2.11 kHz below their nominal frequencies. The locked row holds the five
@@ -329,14 +330,16 @@ section 4.
 6 Mismatch
 ==========
 
-Three benches run five fixed-seed mismatch samples. The comparator's clocked
+Two benches run five fixed-seed mismatch samples. The comparator's clocked
 threshold is searched at 16 codes with the TIA's common mode 5 mV either
-side of the DAC's, at tt and at ss_cold, on the comparator's schematic.
-The headroom row runs at ss_cold, where the dither range is smallest, on
-the circuit with the extracted core, and in each sample adds the IF
-two-tone peak at -20 dBm per tone, the comparator's IF-referred offset at
-mid-scale dither and the TIA's output offset, against 0.95 of the dither
-amplitude A. The table below gives the worst sample of each.
+side of its difference from the DAC's, which the bench measures in the
+same sample, at tt and at ss_cold, on the comparator cut from the core's
+extraction. model_im3 runs five samples at every corner, and at ss_cold,
+where the dither range is smallest, its block runs also give the headroom
+row: 0.95 of the thresholds' half range less the IF's two-tone peak at
+-20 dBm per tone, the thresholds' centre (the comparator's offset with the
+DAC's) and the TIA's output offset. The table below gives the worst sample
+of each.
 
 .. list-table::
    :header-rows: 1
@@ -729,10 +732,11 @@ are listed below.
 The record length is the controller's parameter RECORD_LENGTH, 34,000,000
 unless the model is built with another.
 
-The block figures below come from the CI run of commit 66e67da. The port,
-conversion and shaping figures are those of model_gain (no mismatch, one
-tone at -25 dBm); the dither, offset and noise figures those of the first
-mismatch sample of model_im3 (-20 dBm per tone).
+The block figures below come from the CI run of commit @COMMIT@. The port,
+quad, TIA and shaping figures are those of model_gain (no mismatch, one
+tone at -25 dBm). The dither, offset and noise figures are those of the
+first mismatch sample of model_im3 (-20 dBm per tone), on the comparator
+cut from the core's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -967,21 +971,28 @@ at X or Z among the 11.
 11 Layout
 =========
 
-The core is 753.5 um by 328.8 um (247,751 um2), with
+The core is @SIZE@, with
 the quad on the left, the TIA in the middle and the comparator on the
 right. It has zero DRC errors in the kit's KLayout deck and in Magic's full
 rules, and an LVS match against ``cells/core.spice``, in the same CI run.
-The extraction holds 227 MOS devices and 9,150 fF of wiring
-capacitance.
+The extraction holds @MOS@ MOS devices and @WIRINGFF@ fF of wiring
+capacitance. The TIA's virtual-ground nets run on metal 5 spines, which
+leave at most 1.34 ohm between Rin, Rf or Cf and the pair's gates (design
+note 5.8).
 
 The matching follows the plan. The quad's switches form a cross-quad with
 equal LO routing. The TIA's input pair is a common-centroid array (ABBA
 and BAAB rows, each split around an n-tap column, shorted dummies at
 every end) inside one guard ring, its loads and second stage are mirrored
 about the axis, Rin, Rf and Rz are side-by-side pairs, and the CMFB sense
-resistors are interdigitated. The comparator's IF and dither pairs are one
-row of fingers in the order A C D B B D C A inside a guard ring, its latch
-is mirrored, and its four input networks are one array of equal stripes
+resistors are interdigitated. The comparator's IF and dither pairs are two
+rows, A C D B over B D C A, with end dummies and a centre dummy in each
+row, both tail straps on the centreline and the tap tracks in pairs
+between vss shields. Its latch PMOS are one interdigitated row with
+dummies inside a ring, the latch NMOS lie under them, the first inverters
+beside the latch nodes, and the drivers, NOR latch and clock buffer in a
+well of their own. The latch NMOS pair is mirrored but not interdigitated
+(design note 4.20). The four input networks are one array of equal stripes
 and MIM units.
 
 .. image:: core_layout.png
@@ -1007,7 +1018,7 @@ The dither code is the low byte of the LFSR state. The reset state is
 =========
 
 The curves below were made by ``doc/plots.py`` from the bench folders of
-the CI run of commit 66e67da. Every one comes from the extracted core but
+the CI run of commit @COMMIT@. Every one comes from the extracted core but
 the record's spectrum, which comes from the model.
 
 Gain against input power comes from the compression bench (one tone,

@@ -38,24 +38,29 @@ block shares one supply (vdd, 1.62 V to 1.98 V) and ground (vss).
 ## 2 Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 66e67da, in which `signoff run` simulated the three corners tt,
+commit @COMMIT@, in which `signoff run` simulated the three corners tt,
 ss_cold and ff_hot. The core is drawn, and every bench that holds it
-simulates its extraction (capacitance only). The LO buffer and the DAC
-are not drawn and stay schematic, which is why signoff labels the
-whole-circuit rows "on the schematic". The IIP3 loss from the sampler
-compares two circuits that the twotone bench builds from the block
-schematics, one with the sampler and one with none connected. The model
-rows compare the channel model, built from block runs of the same corner
-and sample, with the transistors (gain) and with its own analog IF (the
-host's IM3 reading). The verdicts are `SIGNOFF OPEN` for
-`signoff/bhavi.toml`, whose one failing row, lo_skew, stands on the pending
-list, and `SIGNOFF PASS` for `signoff/core.toml`. All four planted faults
-were caught, as listed below.
+simulates its extraction (capacitance only). The comparator's benches and
+the model's comparator simulate the comparator's devices cut from the
+core's extraction by net name. The LO buffer and the DAC are not drawn
+and stay schematic, which is why signoff labels the whole-circuit rows
+"on the schematic". The IIP3 loss from the sampler compares the clocked
+circuit with the same LO buffer and extracted core with the comparator's
+devices taken out, so that no sampler is connected at all. The
+whole-circuit benches write each device's parallel fingers of the
+extraction as one device (design note 9.3). The model's gain is composed
+from block runs of the port, the quad's current into the TIA and the
+TIA's transimpedance, and compared with a clocked run of the whole chain
+as IF tone over the source EMF. The verdicts are `SIGNOFF OPEN` for
+`signoff/bhavi.toml`, whose one failing row, lo_skew, stands on the
+pending list, and `SIGNOFF PASS` for `signoff/core.toml`. All five planted
+faults were caught, as listed below.
 
 | fault | slip | caught by |
 |---|---|---|
 | `small_miller.patch` | TIA Miller capacitors at a tenth of their area, schematic and layout | tia_pm_differential |
 | `narrow_leg_driver.patch` | DAC leg driver NMOS at the width of one finger, which moves the static levels the model reads | dither_major_carry_dnl |
+| `port_without_source.patch` | the model's port divider without the source resistance | model_gain_agreement |
 | `dropped_plate_via.patch` | the via4 to the quad's baseband capacitor top plates left out of the layout | LVS of the core (core.toml) |
 | `short_record.patch` | record counter that ends one bit early | logic_bench |
 
@@ -109,36 +114,49 @@ phase, because ngspice has no periodic noise analysis, and the bench maps
 every fixed-width poly resistor to the generic model so that it makes
 noise. The P1dB stretch row is missed at ss_cold, where the output common
 mode at vdd/3 leaves the least swing, as the design review found. The
-comparator's decision time and threshold linearity are judged on its
-schematic by its block benches. Runs on the drawn comparator's
-extraction outside CI gave 5.76 ns to 5.82 ns at 1 mV and +26.2 mV of
-offset at ss_cold; its latch nodes' wiring costs about 0.9 ns, so its
-decision time stands as an open item that needs a new floorplan. lo_skew
-(10.62 ps at ss_cold against 10 ps) is open after three recorded attempts.
-The comparator's noise in the model is an estimate from .noise, and
-model_im3 bounds the error at 0 and 0.3 LSB as well. The open items are
-listed with their reasons in `signoff/pending`, which `.ci/run` prints.
+clocked two-tone figures (IIP3, the sampler's IIP3 loss and the self-test
+delta) carry about 0.2 dB of numerical error in IIP3 at the simulator's
+default tolerance; runs at reltol 1e-4 and the two forms of the netlist
+are compared in design note 9.2. lo_skew (@SKEW@ ps at ss_cold against
+10 ps) is open after three recorded attempts and waits for the LO
+buffer's redesign. The comparator's noise in the model is an estimate
+from .noise, and model_im3 bounds the error at 0 and 0.3 LSB as well.
+`make crossings` (datasheet section 7) found three rows that miss at a
+crossing: the gain at ff_cold, selftest_iip3 where the fast process meets
+the low supply, and lo_skew. The open items are listed with their reasons
+in `signoff/pending`, which `.ci/run` prints.
 
-The drawn core measures 753.5 um by 328.8 um (247,751 um2) and has zero
-DRC errors in both the KLayout and the Magic decks and an LVS match. Its
-extraction holds 227 MOS devices and 9.15 pF of wiring capacitance. The
-plot below was made by `layout/plot.py` from the layout that
-`make layout` draws from the scripts of the same commit.
+The drawn core measures @SIZE@ and has zero DRC errors in both the KLayout
+and the Magic decks and an LVS match. Its extraction holds @MOS@ MOS
+devices and @WIRING@ pF of wiring capacitance. The plot below was made by
+`layout/plot.py` from the layout that `make layout` draws from the scripts
+of the same commit.
 
 ![Core layout](doc/core_layout.png)
 
-The twotone bench runs its four circuits as separate single-threaded
-ngspice processes. In the same CI run the circuit with the extracted core
-took 1119 s at tt, which misses the target of 12 min while every core is
-busy, and the pair built from the block schematics took 836 s and 161 s.
-A run of the bench at tt with few other processes took 567 s for the
-extracted circuit (outside CI, commit 69979bb). Each model_im3 run makes
-six block runs side by side, of which the conversion run (288 s to 310 s
-at tt) and the threshold table (about 200 s) take the longest, then
-builds the model with Verilator (7 s), writes the 34,000,000-bit record
-(7 s) and reads it. model_gain's transistor chain took 387 s at tt. The
-whole `.ci/run` took 40 min 35 s on 8 cores, against an aim of 30 min;
-signoff's specification checks took 2338 s of it.
+The whole `.ci/run` took @WALL@ on 8 cores and @CPU@ CPU-minutes (user
+plus system time of every process it waited for, which `.ci/run` prints
+at its end), against the aims of 30 minutes and 200 CPU-minutes. Both are
+missed. At that CPU time a 2-core machine would need about @TWOCORE@
+minutes, inside the 120 minutes of a CI run. signoff's specification
+checks took @SPEC@ s of the wall time and the planted faults @FAULTS@ s.
+The table below gives each bench's share of the simulated time, from the
+wall times that the benches print for their ngspice runs (or, for a
+plain deck, its run folder's time), summed over every corner and sample
+of the run; the planted faults' reruns are not in it.
+
+@SHARES@
+
+The whole-circuit transients use KLU, the extraction's parallel fingers
+are merged, the model's block runs settle for 0.15 us, the compression
+run steps through five levels, the threshold searches take a 1 ns longest
+step and the dither headroom comes from model_im3's own block runs
+(design notes 9.3 and 9.4). These took the first clean-clone run of this
+work from 340 to 207 CPU-minutes; the redrawn comparator and the TIA's
+stronger output stage then added about 10. What remains is mostly the
+clocked two-tone runs at a 20 ps step, the 28 threshold searches of the
+comparator benches and model_im3, and the DAC's 84 schematic devices,
+which every whole-circuit run evaluates at every step.
 
 The host estimate was timed with `/usr/bin/time -v` on the full records
 of a `make model` run at tt outside CI (commit 66e67da), as a benchmark and
