@@ -105,7 +105,7 @@ crossings of these ranges, which are run outside CI.
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of ``.ci/run`` on commit @COMMIT@.
+The figures below come from the CI run of ``.ci/run`` on commit 9408aa4.
 The two tones are at 436.0 MHz and 436.5 MHz, -25 dBm each unless stated,
 from a 50 ohm differential source through 1 nF DC blocks, with the LO at
 434.0 MHz and the sample clock at 17 MHz, both from 50 ohm with 100 ps
@@ -130,135 +130,163 @@ one device (design note 9.3). The clocked two-tone figures carry about
      - Unit
      - Netlist
    * - Conversion gain, RF port to differential IF
-     - 18.89
-     - 18.69
-     - 18.57
+     - 19.02
+     - 18.85
+     - 18.71
      - 14 to 20
      - dB
      - extracted core
    * - IIP3, worse IM3 product, sampler clocked
-     - 11.97
-     - 9.69
-     - 12.15
+     - 13.94
+     - 10.42
+     - 15.42
      - at least 2
      - dBm
      - extracted core
    * - IIP3 from two tones at -20 dBm
-     - 11.55
-     - 9.70
-     - 11.52
+     - 13.35
+     - 10.46
+     - 14.48
      - 
      - dBm
      - extracted core
    * - IIP3 at -20 dBm less IIP3 at -25 dBm
-     - -0.43
-     - 0.01
-     - -0.64
+     - -0.59
+     - 0.04
+     - -0.94
      - -1 to 1
      - dB
      - extracted core
+   * - IIP3 with no sampler connected
+     - 14.09
+     - 10.65
+     - 15.38
+     - 
+     - dBm
+     - extracted core
    * - IIP3 loss from connecting the clocked sampler
-     - 0.19
-     - 0.21
-     - 0.45
+     - 0.15
+     - 0.23
+     - -0.04
      - at most 0.5
      - dB
-     - block schematics
+     - extracted core
    * - Supply power, all analog blocks
-     - 8.39
-     - 6.91
-     - 10.74
+     - 10.89
+     - 9.07
+     - 13.69
      - at most 15 at tt
      - mW
      - extracted core
    * - Port voltage per tone
      - 21.3
-     - 22.5
+     - 22.4
      - 20.8
      - 
      - mV
      - extracted core
    * - IF amplitude per tone
-     - 188
-     - 194
-     - 176
+     - 190
+     - 196
+     - 179
      - 
      - mV
      - extracted core
    * - 870.0 MHz product at the stopped taps
-     - -124.5
-     - -137.4
-     - -112.5
+     - -124.1
+     - -136.6
+     - -112.3
      - at most -80
      - dBc
      - extracted core
    * - 865.5 MHz product at the stopped taps
-     - -133.2
-     - -145.2
-     - -121.4
+     - -132.8
+     - -144.5
+     - -121.3
      - at most -80
      - dBc
      - extracted core
    * - Sampled against continuous IM3, worst of 16 phases
-     - 0.08
-     - -0.03
-     - -0.18
+     - 0.10
+     - -0.05
+     - 0.30
      - -0.5 to 0.5
      - dB
      - extracted core
    * - DSB noise figure, estimate from .noise
      - 11.68
-     - 11.48
-     - 11.87
+     - 11.52
+     - 11.83
      - stretch, at most 12
      - dB
      - extracted core
    * - Input P1dB, one tone
-     - -7.73
-     - -8.66
-     - -7.11
+     - -7.69
+     - -8.75
+     - -6.72
      - stretch, at least -8
      - dBm
      - extracted core
    * - TIA differential phase margin
-     - 70.6
-     - 60.4
-     - 73.6
+     - 79.5
+     - 79.8
+     - 76.5
      - at least 55
      - deg
      - extracted core
    * - TIA common-mode phase margin
-     - 76.5
-     - 83.0
-     - 71.3
+     - 70.5
+     - 74.2
+     - 65.5
      - at least 50
      - deg
      - extracted core
    * - TIA start-up after a 1 us supply ramp
-     - 1.77
-     - 1.90
      - 1.75
+     - 1.99
+     - 1.73
      - at most 5
      - us
      - extracted core
-   * - Conversion gain, model less transistor chain
-     - 0.002
-     - 0.002
-     - -0.005
+   * - Comparator decision at 1 mV about its threshold
+     - 2.47
+     - 4.63
+     - 1.84
+     - at most 5
+     - ns
+     - extracted comparator
+   * - Comparator offset without mismatch
+     - -1.01
+     - -2.10
+     - 1.81
+     - within 5
+     - mV
+     - extracted comparator
+   * - TIA output common mode less the DAC's
+     - 2.42
+     - 3.02
+     - 0.35
+     - 
+     - mV
+     - extracted core
+   * - Conversion gain from the source EMF, model less transistor chain
+     - -0.004
+     - -0.016
+     - 0.012
      - within 0.5
      - dB
      - model and extracted core
    * - Host's IM3 reading less the model's analog IF, worst of five samples
-     - 0.64
-     - 0.52
-     - 1.03
+     - -0.57
+     - -0.86
+     - -0.44
      - within 2
      - dB
      - model
    * - Model's tone over full scale less the transistors', worst of five
-     - -0.29
-     - -0.45
-     - 0.17
+     - 0.56
+     - -0.63
+     - 0.81
      - within 5
      - %
      - model and extracted core
@@ -348,16 +376,16 @@ of each.
      - Worst of five samples
      - Limit
      - Unit
-   * - Dither headroom margin at ss_cold (IF peak 681 to 686 mV, comparator offset 6.3 to 9.4 mV, TIA offset -2.4 to 8.9 mV, A 0.944 V)
-     - 199.3
+   * - Dither headroom margin at ss_cold (IF peak 692 to 696 mV, thresholds' centre -30.2 to 28.0 mV, TIA offset -6.1 to 1.2 mV, thresholds' half range 940 to 955 mV)
+     - 164.9
      - at least 0
      - mV
-   * - Comparator threshold INL at tt (offsets 1.9 to 36.0 mV)
-     - 0.093
+   * - Comparator threshold INL at tt (offsets -34.1 to 39.7 mV, common-mode differences 6.9 to 17.8 mV)
+     - 0.203
      - at most 0.25
      - LSB
-   * - Comparator threshold INL at ss_cold (offsets -2.1 to 29.5 mV)
-     - 0.160
+   * - Comparator threshold INL at ss_cold (offsets -30.1 to 27.2 mV, common-mode differences 6.8 to 18.4 mV)
+     - 0.224
      - at most 0.25
      - LSB
 
@@ -379,25 +407,25 @@ gives at -20 dBm.
      - Sample 5
      - Limit
    * - tt
-     - 0.64
-     - -0.34
-     - 0.37
-     - 0.21
-     - -0.45
+     - -0.41
+     - -0.39
+     - -0.57
+     - -0.07
+     - 0.02
      - within 2
    * - ss_cold
-     - 0.52
-     - -0.42
-     - -0.01
-     - -0.14
-     - -0.52
+     - -0.84
+     - -0.19
+     - -0.86
+     - -0.46
+     - -0.25
      - within 2
    * - ff_hot
-     - 1.03
-     - -0.01
-     - 0.69
-     - 0.73
-     - 0.16
+     - 0.02
+     - 0.18
+     - -0.44
+     - 0.14
+     - 0.07
      - within 2
 
 At ss_cold, where the dither range is smallest, each sample also runs
@@ -414,16 +442,16 @@ over the five samples, in dB.
      - Sample
      - Limit
    * - Tone phase sets 1 to 4
-     - -1.16
-     - 5
+     - -1.51
+     - 3
      - within 2
    * - Comparator noise 0 and 0.3 LSB
-     - 0.54
-     - 1
+     - -0.88
+     - 3
      - within 2
    * - Gain at 20 dB
-     - -0.71
-     - 2
+     - -0.60
+     - 3
      - within 2
 
 The errors at the three noise levels of one sample stay within 0.07 dB of
@@ -732,7 +760,7 @@ are listed below.
 The record length is the controller's parameter RECORD_LENGTH, 34,000,000
 unless the model is built with another.
 
-The block figures below come from the CI run of commit @COMMIT@. The port,
+The block figures below come from the CI run of commit 9408aa4. The port,
 quad, TIA and shaping figures are those of model_gain (no mismatch, one
 tone at -25 dBm). The dither, offset and noise figures are those of the
 first mismatch sample of model_im3 (-20 dBm per tone), on the comparator
@@ -747,29 +775,34 @@ cut from the core's extraction.
      - ff_hot
      - Unit
    * - Port impedance Zp, differential
-     - 72.7 - j14.5
-     - 84.6 - j13.5
-     - 68.4 - j15.1
+     - 72.2 - j14.4
+     - 83.1 - j13.5
+     - 68.1 - j15.1
      - ohm
-   * - Conversion gain Gc at the IF plateau
-     - 8.93
-     - 8.78
-     - 8.55
-     - V/V
+   * - Quad transconductance Gq, IF current into the TIA over Vp
+     - 7.52
+     - 6.70
+     - 8.19
+     - mS
+   * - TIA transimpedance Zt on its plateau
+     - 1197
+     - 1321
+     - 1057
+     - ohm
    * - Model gain at 2 MHz, port to IF
-     - 18.90
+     - 19.01
+     - 18.83
      - 18.70
-     - 18.57
      - dB
    * - TIA pole f_tia
-     - 12.5
-     - 10.3
-     - 15.6
+     - 15.4
+     - 12.6
+     - 19.4
      - MHz
    * - Comparator network pole f_net
-     - 22.9
-     - 18.4
-     - 29.4
+     - 21.7
+     - 17.5
+     - 27.6
      - MHz
    * - Comparator network DC gain, not applied to the IF
      - 0.252
@@ -777,24 +810,24 @@ cut from the core's extraction.
      - 0.252
      - V/V
    * - Dither full scale A from the threshold table
-     - 1.060
-     - 0.955
-     - 1.166
+     - 1.046
+     - 0.944
+     - 1.146
      - V
    * - TIA output offset Vos
-     - -0.22
-     - -0.10
-     - -0.13
+     - -3.05
+     - -2.89
+     - -3.04
      - mV
    * - Integration time of the comparator
-     - 0.37
-     - 0.71
-     - 0.25
+     - 0.45
+     - 0.89
+     - 0.30
      - ns
    * - Comparator noise sigma_n, estimate from .noise
-     - 0.32
-     - 0.26
-     - 0.38
+     - 0.29
+     - 0.23
+     - 0.35
      - LSB
 
 9 Host estimate and self-test procedure
@@ -971,11 +1004,11 @@ at X or Z among the 11.
 11 Layout
 =========
 
-The core is @SIZE@, with
+The core is 753.5 um by 328.8 um (247,751 um2), with
 the quad on the left, the TIA in the middle and the comparator on the
 right. It has zero DRC errors in the kit's KLayout deck and in Magic's full
 rules, and an LVS match against ``cells/core.spice``, in the same CI run.
-The extraction holds @MOS@ MOS devices and @WIRINGFF@ fF of wiring
+The extraction holds 227 MOS devices and 9,300 fF of wiring
 capacitance. The TIA's virtual-ground nets run on metal 5 spines, which
 leave at most 1.34 ohm between Rin, Rf or Cf and the pair's gates (design
 note 5.8).
@@ -1018,7 +1051,7 @@ The dither code is the low byte of the LFSR state. The reset state is
 =========
 
 The curves below were made by ``doc/plots.py`` from the bench folders of
-the CI run of commit @COMMIT@. Every one comes from the extracted core but
+the CI run of commit 9408aa4. Every one comes from the extracted core but
 the record's spectrum, which comes from the model.
 
 Gain against input power comes from the compression bench (one tone,

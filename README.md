@@ -38,7 +38,7 @@ block shares one supply (vdd, 1.62 V to 1.98 V) and ground (vss).
 ## 2 Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit @COMMIT@, in which `signoff run` simulated the three corners tt,
+commit 9408aa4, in which `signoff run` simulated the three corners tt,
 ss_cold and ff_hot. The core is drawn, and every bench that holds it
 simulates its extraction (capacitance only). The comparator's benches and
 the model's comparator simulate the comparator's devices cut from the
@@ -70,44 +70,47 @@ mismatch give the worst of their five samples.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| conversion gain (dB) | 14 to 20 | 18.89 | 18.69 | 18.57 | extracted core | met |
-| IIP3 at -25 dBm per tone (dBm) | at least 2 | 11.97 | 9.69 | 12.15 | extracted core | met |
-| IIP3 loss from connecting the clocked sampler (dB) | at most 0.5 | 0.19 | 0.21 | 0.45 | block schematics | met |
-| supply power (mW) | at most 15 at tt | 8.39 |  |  | extracted core | met |
+| conversion gain (dB) | 14 to 20 | 19.025 | 18.846 | 18.714 | extracted core | met |
+| IIP3 at -25 dBm per tone (dBm) | at least 2 | 13.94 | 10.42 | 15.42 | extracted core | met |
+| IIP3 loss from connecting the clocked sampler (dB) | at most 0.5 | 0.154 | 0.234 | -0.041 | extracted core | met |
+| supply power (mW) | at most 15 at tt | 10.89 |  |  | extracted core | met |
 | sampler errors, 49 streamed decisions | 0 | 0 | 0 | 0 | extracted core | met |
-| TIA differential phase margin (deg) | at least 55 | 70.6 | 60.4 | 73.6 | extracted core | met |
-| TIA common-mode phase margin (deg) | at least 50 | 76.5 | 83.0 | 71.3 | extracted core | met |
-| TIA start-up after a 1 us ramp (us) | at most 5 | 1.77 | 1.90 | 1.75 | extracted core | met |
-| DSB noise figure, stretch (dB) | at most 12 | 11.68 | 11.48 | 11.87 | extracted core | met, stretch |
-| input P1dB, stretch (dBm) | at least -8 | -7.73 | -8.66 | -7.11 | extracted core | missed, stretch |
+| TIA differential phase margin (deg) | at least 55 | 79.5 | 79.8 | 76.5 | extracted core | met |
+| TIA common-mode phase margin (deg) | at least 50 | 70.5 | 74.2 | 65.5 | extracted core | met |
+| TIA start-up after a 1 us ramp (us) | at most 5 | 1.75 | 1.99 | 1.73 | extracted core | met |
+| DSB noise figure, stretch (dB) | at most 12 | 11.68 | 11.52 | 11.83 | extracted core | met, stretch |
+| input P1dB, stretch (dBm) | at least -8 | -7.69 | -8.75 | -6.72 | extracted core | missed, stretch |
 | TIA start-up after a 1 ms ramp from vdd (us) | at most 5 | 0.00 | 0.00 | 0.00 | extracted core | met |
-| TIA recovery from outputs at vdd (us) | at most 5 | 1.66 | 1.71 | 1.63 | extracted core | met |
-| IIP3 from -20 dBm less IIP3 from -25 dBm (dB) | -1 to 1 | -0.43 | 0.01 | -0.64 | extracted core | met |
-| dither headroom, five mismatch samples at ss_cold (mV) | at least 0 |  | 199.3 |  | extracted core | met |
-| comparator threshold INL, five mismatch samples (LSB) | at most 0.25 | 0.093 | 0.160 |  | schematic | met |
-| 870.0 MHz product at the stopped taps (dBc) | at most -80 | -124.5 | -137.4 | -112.5 | extracted core | met |
-| 865.5 MHz product at the stopped taps (dBc) | at most -80 | -133.2 | -145.2 | -121.4 | extracted core | met |
-| sampled against continuous IM3, worst of 16 phases (dB) | -0.5 to 0.5 | 0.08 | -0.03 | -0.18 | extracted core | met |
+| TIA recovery from outputs at vdd (us) | at most 5 | 1.79 | 2.43 | 1.72 | extracted core | met |
+| IIP3 from -20 dBm less IIP3 from -25 dBm (dB) | -1 to 1 | -0.59 | 0.04 | -0.94 | extracted core | met |
+| dither headroom, five mismatch samples at ss_cold (mV) | at least 0 |  | 164.9 |  | extracted core, block runs | met |
+| comparator threshold INL, five mismatch samples (LSB) | at most 0.25 | 0.203 | 0.224 |  | extracted comparator | met |
+| comparator offset without mismatch (mV) | at most 5 | 1.01 | 2.10 | 1.81 | extracted comparator | met |
+| 870.0 MHz product at the stopped taps (dBc) | at most -80 | -124.1 | -136.6 | -112.3 | extracted core | met |
+| 865.5 MHz product at the stopped taps (dBc) | at most -80 | -132.8 | -144.5 | -121.3 | extracted core | met |
+| sampled against continuous IM3, worst of 16 phases (dB) | -0.5 to 0.5 | 0.10 | -0.05 | 0.30 | extracted core | met |
 | dither full scale, differential (V) | at least 0.90 | 1.050 | 0.944 | 1.156 | schematic | met |
 | dither major-carry DNL (LSB) | -0.1 to 0.1 | 0.000 | -0.005 | -0.007 | schematic | met |
 | dither settling to 1/4 LSB (ns) | at most 45 | 30.5 | 38.7 | 23.2 | schematic | met |
-| comparator decision at 1 mV (ns) | at most 5 | 1.63 | 3.99 | 1.07 | schematic | met |
+| comparator decision at 1 mV (ns) | at most 5 | 2.47 | 4.63 | 1.84 | extracted comparator | met |
+| comparator wrong decisions at 1 mV | 0 | 0 | 0 | 0 | extracted comparator | met |
 | LO duty cycle (%) | 48 to 52 | 49.5 | 50.9 | 49.1 | buffer schematic, core extracted | met |
-| LO rise, 10 to 90% (ps) | at most 120 | 40.3 | 46.8 | 38.2 | buffer schematic, core extracted | met |
-| LO fall, 90 to 10% (ps) | at most 120 | 32.6 | 37.8 | 33.5 | buffer schematic, core extracted | met |
-| LO skew between phases (ps) | at most 10 | 4.4 | 10.6 | 8.6 | buffer schematic, core extracted | open |
-| TIA differential phase margin, core configuration alone (deg) | at least 55 | 70.6 | 60.4 | 73.6 | extracted core | met |
-| model's gain less the transistor chain's (dB) | within 0.5 | 0.002 | 0.002 | -0.005 | model, extracted core | met |
-| host's IM3 reading less the model's analog IF, five samples (dB) | within 2 | 0.64 | 0.52 | 1.03 | model | met |
-| the same over four tone phase sets, five samples (dB) | within 2 |  | 1.16 |  | model | met |
-| the same at comparator noise 0 and 0.3 LSB (dB) | within 2 |  | 0.54 |  | model | met |
-| the same with the gain at 20 dB (dB) | within 2 |  | 0.71 |  | model | met |
-| model's tone over full scale less the transistors' (%) | within 5 | -0.29 | -0.45 | 0.17 | model, extracted core | met |
+| LO rise, 10 to 90% (ps) | at most 120 | 40.3 | 46.9 | 38.1 | buffer schematic, core extracted | met |
+| LO fall, 90 to 10% (ps) | at most 120 | 32.7 | 37.9 | 33.5 | buffer schematic, core extracted | met |
+| LO skew between phases (ps) | at most 10 | 4.4 | 10.5 | 8.6 | buffer schematic, core extracted | open |
+| model's gain less the transistor chain's, from the source EMF (dB) | within 0.5 | 0.004 | 0.016 | 0.012 | model, extracted core | met |
+| host's IM3 reading less the model's analog IF, five samples (dB) | within 2 | 0.57 |  |  | model | met |
+| the same at the extreme corners, five samples (dB) | within 2 |  | 0.86 | 0.44 | model | met |
+| the same over four tone phase sets, five samples (dB) | within 2 |  | 1.51 |  | model | met |
+| the same at comparator noise 0 and 0.3 LSB (dB) | within 2 |  | 0.88 |  | model | met |
+| the same with the gain at 20 dB (dB) | within 2 |  | 0.60 |  | model | met |
+| model's tone over full scale less the transistors' (%) | within 5 | 0.56 | -0.63 | 0.81 | model, extracted core | met |
 | controller bench failures, full record twice | 0 | 0 |  |  | RTL around the model | met |
 | controller outputs at X or Z after reset (Icarus) | 0 | 0 |  |  | RTL | met |
 | controller route violations | 0 | 0 |  |  | routed, sky130hd | met |
 | controller setup and hold slack, slow corner (ns) | at least 0 | 1.146, 0.749 |  |  | routed, sky130hd | met |
 | controller setup and hold slack, fast corner (ns) | at least 0 | 2.701, 0.200 |  |  | routed, sky130hd | met |
+| TIA differential phase margin, core configuration alone (deg) | at least 55 | 79.5 | 79.8 | 76.5 | extracted core | met |
 
 The noise figure is an estimate from .noise with the quad held in each LO
 phase, because ngspice has no periodic noise analysis, and the bench maps
@@ -117,7 +120,7 @@ mode at vdd/3 leaves the least swing, as the design review found. The
 clocked two-tone figures (IIP3, the sampler's IIP3 loss and the self-test
 delta) carry about 0.2 dB of numerical error in IIP3 at the simulator's
 default tolerance; runs at reltol 1e-4 and the two forms of the netlist
-are compared in design note 9.2. lo_skew (@SKEW@ ps at ss_cold against
+are compared in design note 9.2. lo_skew (10.54 ps at ss_cold against
 10 ps) is open after three recorded attempts and waits for the LO
 buffer's redesign. The comparator's noise in the model is an estimate
 from .noise, and model_im3 bounds the error at 0 and 0.3 LSB as well.
@@ -126,26 +129,43 @@ crossing: the gain at ff_cold, selftest_iip3 where the fast process meets
 the low supply, and lo_skew. The open items are listed with their reasons
 in `signoff/pending`, which `.ci/run` prints.
 
-The drawn core measures @SIZE@ and has zero DRC errors in both the KLayout
-and the Magic decks and an LVS match. Its extraction holds @MOS@ MOS
-devices and @WIRING@ pF of wiring capacitance. The plot below was made by
+The drawn core measures 753.5 um by 328.8 um (247,751 um2) and has zero DRC errors in both the KLayout
+and the Magic decks and an LVS match. Its extraction holds 227 MOS
+devices and 9.30 pF of wiring capacitance. The plot below was made by
 `layout/plot.py` from the layout that `make layout` draws from the scripts
 of the same commit.
 
 ![Core layout](doc/core_layout.png)
 
-The whole `.ci/run` took @WALL@ on 8 cores and @CPU@ CPU-minutes (user
+The whole `.ci/run` took 30 min 35 s on 8 cores and 208 CPU-minutes (user
 plus system time of every process it waited for, which `.ci/run` prints
 at its end), against the aims of 30 minutes and 200 CPU-minutes. Both are
-missed. At that CPU time a 2-core machine would need about @TWOCORE@
+missed. At that CPU time a 2-core machine would need about 104
 minutes, inside the 120 minutes of a CI run. signoff's specification
-checks took @SPEC@ s of the wall time and the planted faults @FAULTS@ s.
+checks took 1526 s of the wall time and the planted faults 220 s.
 The table below gives each bench's share of the simulated time, from the
 wall times that the benches print for their ngspice runs (or, for a
 plain deck, its run folder's time), summed over every corner and sample
 of the run; the planted faults' reruns are not in it.
 
-@SHARES@
+| bench | runs | simulated s | share |
+|---|---|---|---|
+| twotone | 3 | 5420 | 33.8% |
+| model_im3 | 15 | 4052 | 25.3% |
+| comparator_threshold | 13 | 2165 | 13.5% |
+| compression | 3 | 1523 | 9.5% |
+| model_gain | 3 | 912 | 5.7% |
+| folding | 3 | 883 | 5.5% |
+| startup | 3 | 613 | 3.8% |
+| logic_flow | 1 | 177 | 1.1% |
+| lo_buffer | 3 | 128 | 0.8% |
+| comparator_speed | 3 | 47 | 0.3% |
+| dac_settling | 3 | 44 | 0.3% |
+| logic_bench | 1 | 38 | 0.2% |
+| noise | 3 | 19 | 0.1% |
+| tia_loop | 3 | 17 | 0.1% |
+| dac_static | 3 | 3 | 0.0% |
+| logic_reset | 1 | 0 | 0.0% |
 
 The whole-circuit transients use KLU, the extraction's parallel fingers
 are merged, the model's block runs settle for 0.15 us, the compression
