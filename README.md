@@ -51,10 +51,13 @@ whole-circuit benches write each device's parallel fingers of the
 extraction as one device (design note 9.3). The model's gain is composed
 from block runs of the port, the quad's current into the TIA and the
 TIA's transimpedance, and compared with a clocked run of the whole chain
-as IF tone over the source EMF. The verdicts are `SIGNOFF OPEN` for
-`signoff/bhavi.toml`, whose one failing row, lo_skew, stands on the
-pending list, and `SIGNOFF PASS` for `signoff/core.toml`. All five planted
-faults were caught, as listed below.
+as IF tone over the source EMF. In that run the specification checks of `signoff/bhavi.toml` ended
+open, with lo_skew the one failing row on the pending list, and
+`signoff/core.toml` ended `SIGNOFF PASS`. The configuration's verdict was
+`SIGNOFF FAIL`, because `small_miller.patch` no longer applied to the TIA
+after its output stage changed. The patch was rebased on commit abcdcf3
+and applies again, but its catch has not been rerun in CI. The other four
+planted faults were caught, as listed below.
 
 | fault | slip | caught by |
 |---|---|---|
