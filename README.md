@@ -56,7 +56,9 @@ open, with lo_skew the one failing row on the pending list, and
 `signoff/core.toml` ended `SIGNOFF PASS`. The configuration's verdict was
 `SIGNOFF FAIL`, because `small_miller.patch` no longer applied to the TIA
 after its output stage changed. The patch was rebased on commit abcdcf3
-and applies again, but its catch has not been rerun in CI. The other four
+and applies again; a tia_loop run at tt on a patched copy outside CI
+read 15.8 deg of differential margin, so it is caught there, but it has
+not been rerun in CI. The other four
 planted faults were caught, as listed below.
 
 | fault | slip | caught by |
