@@ -117,7 +117,11 @@ with the comparator's devices taken out. The whole-circuit benches
 simulate the extraction with each device's parallel fingers written as
 one device (design note 9.3). The clocked two-tone figures carry about
 0.2 dB of numerical error in IIP3 at the simulator's default tolerance
-(design note 9.2).
+(design note 9.2). The common-mode phase margin is that of the CMFB loop,
+broken at the gate of the sense pair. Broken at the TIA outputs, which
+takes in the common-mode path through Rf and Cf as well, the margin reads
+lower and falls under 50 deg with slow transistors and low resistors and
+capacitors at 1.62 V and -40 C (the crossing ss_cold_rc_low of section 7).
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +238,7 @@ one device (design note 9.3). The clocked two-tone figures carry about
      - at least 55
      - deg
      - extracted core
-   * - TIA common-mode phase margin
+   * - TIA common-mode phase margin, CMFB loop
      - 70.5
      - 74.2
      - 65.5
@@ -638,14 +642,17 @@ listed below.
      - ps
      - met
 
-Three rows miss at a crossing. The conversion gain reads 20.17 dB at
-ff_cold, 0.17 dB over its range, where the fast process, the high supply
-and the low resistors meet. selftest_iip3 reads -1.60 dB at
-ff_hot_rc_high and -1.38 dB at ff_hot_low_supply, so the IM3 products
-grow faster than 3:1 between -25 and -20 dBm where the fast process meets
-the low supply. lo_skew reads 10.45 ps at ss_cold_rc_low, for the reason
-it is open at ss_cold. The three stand in ``signoff/pending`` with these
-figures and are not mended yet.
+Three rows miss at a crossing. The conversion gain exceeds 20 dB at 1.98 V
+and -40 C, with fast transistors and low resistors (20.17 dB at ff_cold)
+and with slow transistors and high resistors and capacitors, because the
+high supply and the cold lower the switches' on-resistance. The crossings
+above do not include the second case, so the table's gain row names
+ff_cold alone. selftest_iip3 reads -1.60 dB at ff_hot_rc_high and -1.38 dB
+at ff_hot_low_supply, so the IM3 products grow faster than 3:1 between -25
+and -20 dBm where the fast process meets the low supply. lo_skew reads
+10.45 ps at ss_cold_rc_low, for the reason it is open at ss_cold. The
+three stand in ``signoff/pending`` with these figures and are not mended
+yet.
 
 8 Channel model
 ===============
@@ -1087,14 +1094,6 @@ reason.
 
 * The LO phases are 10.6 ps apart at ss_cold with the extracted core as
   the buffer's load, against 10 ps.
-* The drawn comparator decides at 1 mV in 5.76 ns to 5.82 ns at ss_cold
-  and has +26.2 mV of systematic offset in runs on its extraction outside
-  CI, against 3.99 ns and a symmetric threshold on its schematic. The
-  latch nodes' wiring costs about 0.9 ns, and the decision takes 4.91 ns
-  even with none of it, so 5 ns needs a new floorplan of the comparator
-  (design note 8.5). The comparator's own rows are judged on the
-  schematic. The decision still ends inside the 10 ns high phase, and the
-  offset is inside the headroom row's budget.
 * The TIA's input pair has about 12 ohm of gate resistance per device,
   which the capacitance-only extraction leaves out. A run with it lumped
   at the gates cost 3.8 deg of differential phase margin at ss_cold.
