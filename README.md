@@ -37,8 +37,8 @@ block shares one supply (vdd, 1.62 V to 1.98 V) and ground (vss).
 
 ## 2 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 9408aa4, in which `signoff run` simulated the three corners tt,
+The figures of the tables below come from one run of `.ci/run` on a clean
+clone of commit 9408aa4, in which `signoff run` simulated the three corners tt,
 ss_cold and ff_hot. The core is drawn, and every bench that holds it
 simulates its extraction (capacitance only). The comparator's benches and
 the model's comparator simulate the comparator's devices cut from the
@@ -51,15 +51,13 @@ whole-circuit benches write each device's parallel fingers of the
 extraction as one device (design note 9.3). The model's gain is composed
 from block runs of the port, the quad's current into the TIA and the
 TIA's transimpedance, and compared with a clocked run of the whole chain
-as IF tone over the source EMF. In that run the specification checks of `signoff/bhavi.toml` ended
-open, with lo_skew the one failing row on the pending list, and
-`signoff/core.toml` ended `SIGNOFF PASS`. The configuration's verdict was
-`SIGNOFF FAIL`, because `small_miller.patch` no longer applied to the TIA
-after its output stage changed. The patch was rebased on commit abcdcf3
-and applies again; a tia_loop run at tt on a patched copy outside CI
-read 15.8 deg of differential margin, so it is caught there, but it has
-not been rerun in CI. The other four
-planted faults were caught, as listed below.
+as IF tone over the source EMF. A later run of `.ci/run` on a clean clone
+of commit 7a968fc, whose circuits, layout, benches, logic and limits are
+those of 9408aa4, matched the table below, to its rounding, in the worst
+figure and the range of each row of its specification checks. In that run
+`signoff/bhavi.toml` ended `SIGNOFF OPEN`, with lo_skew the one failing
+row, which is on the pending list, and `signoff/core.toml` ended
+`SIGNOFF PASS`. All five planted faults were caught, as listed below.
 
 | fault | slip | caught by |
 |---|---|---|
@@ -142,16 +140,17 @@ of the same commit.
 
 ![Core layout](doc/core_layout.png)
 
-The whole `.ci/run` took 30 min 35 s on 8 cores and 208 CPU-minutes (user
-plus system time of every process it waited for, which `.ci/run` prints
-at its end), against the aims of 30 minutes and 200 CPU-minutes. Both are
-missed. At that CPU time a 2-core machine would need about 104
-minutes, inside the 120 minutes of a CI run. signoff's specification
-checks took 1526 s of the wall time and the planted faults 220 s.
-The table below gives each bench's share of the simulated time, from the
-wall times that the benches print for their ngspice runs (or, for a
-plain deck, its run folder's time), summed over every corner and sample
-of the run; the planted faults' reruns are not in it.
+The whole `.ci/run` on the clean clone of 7a968fc took 26 min 3 s on
+8 cores and 172 CPU-minutes (user plus system time of every process it
+waited for, which `.ci/run` prints at its end), inside the aims of
+30 minutes and 200 CPU-minutes. At that CPU time a 2-core machine would
+need about 86 minutes, inside the 120 minutes of a CI run. signoff's
+specification checks of `signoff/bhavi.toml` took 1250 s of the wall
+time and its planted faults 220 s. The table below gives each bench's
+share of the simulated time in the run of 9408aa4, from the wall times
+that the benches print for their ngspice runs (or, for a plain deck, its
+run folder's time), summed over every corner and sample of the run; the
+planted faults' reruns are not in it.
 
 | bench | runs | simulated s | share |
 |---|---|---|---|
